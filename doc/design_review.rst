@@ -1,0 +1,171 @@
+Design review
+=============
+
+The plan was reviewed before any design work by three reviewers who had no
+part in it, each hunting one kind of failure (ordinary operation, limits and
+mode changes, budgets). A later change to the architecture goes through the
+same review.
+
+At present only inv_1 and the tap cell are built, and ``signoff run`` covers
+drc, lvs, pex, lef, original and abutment on them. A finding whose covering
+test or run belongs to a later part is marked as not run yet.
+
+.. list-table:: Findings of the review of the plan
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ngspice spends 8.7 to 11.4 s of CPU loading the combined models, so
+       980 delay decks cost about 20 min on 8 cores in loading alone, and
+       bisected constraint tables add hours.
+     - blocks sign-off
+     - One ngspice process per cell, corner and kind of table, looping over
+       points and bisection steps in its control block. Constraint grids of
+       three by three, bisection stopped within 2%, time step scaled to the
+       expected delay.
+     - ``make liberty`` output in CI, with model loads, CPU seconds and a
+       two-core projection. Part of characterisation, not run yet.
+   * - R2
+     - An input inverter, a clocked inverter and an output inverter make
+       three inversions, so the latch gives Q = !D and a flop of two such
+       latches is race-free only by timing.
+     - blocks sign-off
+     - Latch of a clocked inverter to X and an inverter to Q. Flop with no
+       inversion between its clocked stages. The parity rule is stated in
+       the library manual, section Sequential cells.
+     - ``signoff`` logic on dlxtp_1 and dfxtp_1 at both corners, and the
+       overlap rows. Part of the latch and the flops, not run yet.
+   * - R3
+     - A flop with a transmission-gate slave held Q at ramps of 0.25, 1.25
+       and 6.25 us at tt and ss, so that planted fault cannot fail its row.
+     - blocks sign-off
+     - Every bench fault is simulated before its fault entry is written. A
+       candidate is a slave clocked from the CLK pin.
+     - The faults check of ``signoff run``, each bench fault turning its row
+       from pass to fail. Part of the flops, not run yet.
+   * - R4
+     - 126 overlap transients a corner at 7 to 13 s each take about 20 min a
+       corner, doubled by the fault rerun.
+     - costs time
+     - One deck per flop with one transient of many cycles, 11 D positions
+       per ramp, and a fault reruns one row.
+     - The time of each overlap bench in the CI log. Part of the flops, not
+       run yet.
+   * - R5
+     - ``make views`` wrote datasheets quoting vmin and hysteresis before the
+       benches that make them had run.
+     - blocks CI
+     - Datasheets are written after sign-off from its report.json, and the
+       writer fails on a missing figure.
+     - A unit test of the datasheet writer with a report lacking a figure.
+       Part of the datasheets, not written yet.
+   * - R6
+     - lvtn spans y 0.19 to 1.30 and must enclose a gate by 0.18 (lvtn.4b),
+       so nfet gates lie within 0.37 to 1.11. A single 0.84 nfet finger
+       leaves an enclosure of 0.135.
+     - blocks sign-off
+     - Fingers of at most 0.74 (nfet) and 1.12 (pfet), folded above that.
+       pfet to nfet ratio between 1.5 and 2.4. datumcheck carries lvtn.4b in
+       its own rule table.
+     - In part now. inv_1 is drawn with a single nfet finger of 0.42 and a
+       single pfet finger of 1.00 inside the gate extents, and ``signoff
+       run`` checks drc on inv_1. The drc of inv_2 and buf_2 and the
+       datumcheck lvtn cases at 0.175 and 0.18 belong to later parts and are
+       not run yet.
+   * - R7
+     - The template's nsdm (y -0.19 to 1.66) and psdm (1.66 to 3.52) in the
+       tap cell would put nsdm over the p-tap and psdm over the n-tap, so the
+       tap ties nothing.
+     - blocks sign-off
+     - psdm over the p-tap (y 0.19 to 1.275) and nsdm over the n-tap (2.04 to
+       3.14), with the template implants in strips at the rails.
+     - Now. ``signoff run`` drc and lvs of the tap cell, and abutment of
+       inv_1 with the tap cell.
+   * - R8
+     - Magic grows the p-tap reach in 0.84 steps to 14.915 from the
+       contact's edge, so an ndiff at 14.95 passes a 15.0 check and fails
+       Magic. tapcell in a checkerboard places inner-row taps every 28.
+     - wrong result
+     - datumcheck reads the grow steps and contact layer from the tech file,
+       measures in the same metric, and checks the block's DEF and rows built
+       with the platform's checkerboard.
+     - Cases at the reach and one site beyond, and the fault of a tap one
+       site beyond. Part of datumcheck, not run yet.
+   * - R9
+     - The Magic tech file has no lvtn.1a, lvtn.2, nsdm or psdm width or
+       spacing, so datumcheck would exit 2 on every library or skip lvtn.
+     - blocks CI
+     - Widths and spacings come from the KLayout sign-off deck with their
+       rule IDs, the latch-up reach from the Magic tech file, and other rules
+       from datumcheck's own table citing the rule manual.
+     - Cases with an lvtn gap of 0.375 and 0.38, and a deck without lvtn.2
+       that must exit 2. Part of datumcheck, not run yet.
+   * - R10
+     - The sky130hs technology LEF has no track OFFSET, so offsets read from
+       it come out as 0 and put every pin 0.24 off its track.
+     - blocks CI
+     - Track offsets come from the platform's make_tracks.tcl where the LEF
+       has none.
+     - In part now. The row template uses the make_tracks.tcl offsets (li1
+       columns at x 0.24, met1 tracks at y 0.185). The datumcheck pin cases
+       at plus and minus 0.005 and a garbled make_tracks.tcl that must exit 2
+       belong to datumcheck and are not run yet.
+   * - R11
+     - sky130hs ships LEF, GDS and Liberty only, so a cross-view pin check
+       that needs CDL and Verilog would exit 2 or be skipped silently.
+     - blocks CI
+     - The library description lists the views it ships. A view not shipped
+       is reported as not checked with that reason, and a named missing file
+       exits 2.
+     - The CI step of datumcheck on three libraries, and a case naming a
+       missing file. Part of datumcheck, not run yet.
+   * - R12
+     - The flow's buffer removal in global placement can take buf_2 and
+       inv_2 out of the structural block, so a row cell goes unused.
+     - blocks sign-off
+     - The block's instances are kept (dont_touch, or the flow's setting
+       that skips buffer removal).
+     - ``signoff`` routed, which requires every row cell in the routed block.
+       Part of the routed block, not run yet.
+
+The cases below were found in a second review of the plan, by reading the plan
+against the specification.
+
+.. list-table:: Second review of the plan
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - ID
+     - Case
+     - Result
+     - Action
+   * - S1
+     - A keeper fed from the output pin Q can lose a value just written to
+       the storage node when Q is heavily loaded.
+     - To be filled in from the keeper study.
+     - To be filled in from the keeper study.
+   * - S2
+     - Abutment checks of cell pairs miss a spacing fault across a narrow
+       cell. A logic cell, a fill without nwell and a logic cell leave their
+       nwells 0.48 - 0.38 = 0.10 apart, against 1.27 for nwell.2a.
+     - Held by reasoning for the planned datumcheck method. datumcheck is not
+       built yet.
+     - The rule is written into the datumcheck description. Rows are checked
+       with every cell narrower than a layer's spacing reach, and with runs
+       of such cells, between every pair of neighbouring edge profiles, and a
+       fill without nwell is one of the cases. The case is on the pending
+       list.
+   * - S3
+     - A LEF with no antenna data lets a router pass a long met1 wire on an
+       input of inv_1.
+     - Held for the plan, whose LEF writer read only pins and metal.
+     - The LEF writer now writes ANTENNAGATEAREA for inputs and
+       ANTENNADIFFAREA for outputs from the GDS, covered by its unit tests.
+       The datumcheck rule that an input pin without gate area fails, and the
+       antenna check of the routed block, are not built yet and are on the
+       pending list.

@@ -1,0 +1,352 @@
+sky130_dc_sc_lv
+===============
+
+sky130_dc_sc_lv is a standard-cell library for the SKY130 process that works
+from a 0.5 V supply. Every row cell is one row high (3.33 um) and a whole
+number of sites wide, on the site ``unitlv`` (0.48 by 3.33, CLASS CORE,
+SYMMETRY Y), which the site LEF of the library declares. Wells are tied only by
+the tap cell, so logic cells hold no tap (a separate-tap policy). Cells are
+named as in the kit, ``sky130_dc_sc_lv__<function>_<drive>``, and use the kit's
+pin names (A, Y, VPWR, VGND, VPB, VNB and so on).
+
+At this stage inv_1 and the tap cell are drawn. No cell is characterised yet.
+
+All dimensions in this manual are in micrometres.
+
+
+Row template
+------------
+
+Every row cell is drawn on one template. The table holds every number of the
+template, with the name of the constant that carries it in the layout
+generator.
+
+.. list-table:: Row template
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - Item
+     - Constant
+     - Value (um)
+   * - Site width
+     - ``SITE_WIDTH``
+     - 0.48
+   * - Row height (one site high)
+     - ``ROW_HEIGHT``
+     - 3.33
+   * - Manufacturing grid
+     - ``MANUFACTURING_GRID``
+     - 0.005
+   * - met1 track offset (y of T0)
+     - ``MET1_TRACK_OFFSET``
+     - 0.185
+   * - met1 track pitch
+     - ``MET1_TRACK_PITCH``
+     - 0.37
+   * - met1 track count (a count, no unit)
+     - ``MET1_TRACK_COUNT``
+     - 9
+   * - li1 and met2 column offset (x of C0)
+     - ``COLUMN_OFFSET``
+     - 0.24
+   * - li1 and met2 column pitch
+     - ``COLUMN_PITCH``
+     - 0.48
+   * - met1 rail width
+     - ``RAIL_WIDTH``
+     - 0.48
+   * - li1 rail width
+     - ``LI1_RAIL_WIDTH``
+     - 0.17
+   * - mcon pitch along the rails
+     - ``RAIL_MCON_PITCH``
+     - 0.48
+   * - nwell bottom
+     - ``NWELL_BOTTOM``
+     - 1.66
+   * - nwell top
+     - ``NWELL_TOP``
+     - 3.52
+   * - nwell overhang beyond each side edge
+     - ``NWELL_OVERHANG``
+     - 0.19
+   * - nsdm bottom
+     - ``NSDM_BOTTOM``
+     - -0.19
+   * - nsdm top
+     - ``NSDM_TOP``
+     - 1.66
+   * - psdm bottom
+     - ``PSDM_BOTTOM``
+     - 1.66
+   * - psdm top
+     - ``PSDM_TOP``
+     - 3.52
+   * - lvtn bottom
+     - ``LVTN_BOTTOM``
+     - 0.19
+   * - lvtn top
+     - ``LVTN_TOP``
+     - 1.30
+   * - lvtn inset from each side edge
+     - ``LVTN_INSET``
+     - 0.19
+   * - lvtn enclosure of an nfet gate (lvtn.4b)
+     - ``LVTN_GATE_ENCLOSURE``
+     - 0.18
+   * - nfet gate extent, bottom
+     - ``NFET_GATE_BOTTOM``
+     - 0.37
+   * - nfet gate extent, top
+     - ``NFET_GATE_TOP``
+     - 1.11
+   * - pfet gate extent, bottom
+     - ``PFET_GATE_BOTTOM``
+     - 1.84
+   * - pfet gate extent, top
+     - ``PFET_GATE_TOP``
+     - 2.96
+   * - Widest nfet finger
+     - ``NFET_FINGER_MAX``
+     - 0.74
+   * - Widest pfet finger
+     - ``PFET_FINGER_MAX``
+     - 1.12
+   * - Tap cell psdm bottom
+     - ``TAP_PSDM_BOTTOM``
+     - 0.19
+   * - Tap cell psdm top
+     - ``TAP_PSDM_TOP``
+     - 1.275
+   * - Tap cell nsdm bottom
+     - ``TAP_NSDM_BOTTOM``
+     - 2.04
+   * - Tap cell nsdm top
+     - ``TAP_NSDM_TOP``
+     - 3.14
+   * - npc band bottom
+     - ``NPC_BOTTOM``
+     - 1.295
+   * - npc band top
+     - ``NPC_TOP``
+     - 1.665
+   * - Gate length
+     - ``GATE_LENGTH``
+     - 0.15
+   * - Least device width
+     - ``MIN_WIDTH``
+     - 0.42
+   * - pfet to nfet width ratio (a ratio, no unit)
+     - ``PFET_TO_NFET_RATIO``
+     - 2.38
+   * - Tap distance of the platform's tapcell
+     - ``TAP_DISTANCE``
+     - 14.0
+   * - Latch-up reach from the tap contact's edge (LU.2, LU.3)
+     - ``LATCHUP_REACH``
+     - 14.915
+
+The cell origin is the lower left corner. The boundary is drawn on 235/4 and
+areaid.standardc (81/4) over the whole cell. The met1 rails are centred on
+y = 0 (VGND) and y = 3.33 (VPWR) and run over the full cell width. An li1 rail
+runs under each met1 rail and is joined to it by an mcon on every li1 column.
+VPB is the nwell (label on 64/5, pin on 64/16) and VNB the substrate (label on
+64/59, pin on 122/16). nwell, nsdm and psdm run edge to edge, and the nwell
+extends past each side edge, so that the wells and implants of abutting cells
+merge.
+
+Every cell with a poly contact carries the npc band from edge to edge, and all
+of its poly contacts sit inside it. The npc of abutting cells then merges
+instead of leaving a gap under the npc spacing of 0.27 (npc.2). Other shapes
+that do not run edge to edge keep half their layer's spacing from a side edge,
+so that two abutting cells meet the rule in every flip.
+
+.. list-table:: Keep-out from a side edge
+   :header-rows: 1
+
+   * - Layer
+     - Keep-out
+     - Rule
+   * - poly
+     - 0.105
+     - poly.2, spacing 0.21
+   * - diff and tap
+     - 0.135
+     - difftap.3, spacing 0.27
+   * - li1
+     - 0.085
+     - li.3, spacing 0.17
+   * - lvtn
+     - 0.19
+     - lvtn.2, spacing 0.38
+
+
+Tracks and pin columns
+----------------------
+
+The met1 tracks T0 to T8 are horizontal, at y = 0.185 + 0.37 j. T0 and T8 lie
+under the rails, so T1 to T7 are the signal tracks. The li1 and met2 columns
+C0, C1 and so on are vertical, at x = 0.24 + 0.48 i, and coincide with the
+track offsets of the platform. Every signal pin is li1, is centred on a
+column, and covers at least two signal tracks, so a router has two places to
+drop an mcon.
+
+.. list-table:: Signal pins
+   :header-rows: 1
+
+   * - Cell
+     - Pin
+     - Direction
+     - Column
+     - Tracks
+   * - inv_1
+     - A
+     - input
+     - C0
+     - T3 to T5
+   * - inv_1
+     - Y
+     - output
+     - C1
+     - T1 to T7
+
+The tap cell has no signal pin.
+
+
+Devices and sizing
+------------------
+
+Only two devices are used: sky130_fd_pr__nfet_01v8_lvt and
+sky130_fd_pr__pfet_01v8. The low-threshold nfet is needed because at 0.5 V
+both devices work near or below threshold. No gate is shorter than 0.15 and no
+device is narrower than 0.42. The rules allow an nfet of 0.36 under
+areaid.standardc, but the models of both devices start at a width of 0.42.
+
+The drive currents below were measured with ngspice on the combined models at
+25 C for a width of 1 and a length of 0.15, as the architecture gives them in
+its section Devices and sizing.
+
+.. list-table:: Drive and leakage at 0.5 V, W 1, L 0.15, 25 C
+   :header-rows: 1
+
+   * - Corner
+     - nfet_01v8_lvt Ion
+     - nfet_01v8_lvt Ioff
+     - pfet_01v8 Ion
+     - pfet_01v8 Ioff
+   * - tt
+     - 0.139 uA
+     - 1.04 pA
+     - 0.047 uA
+     - 8.9 pA
+   * - ss
+     - 0.033 uA
+     - 0.61 pA
+     - 0.017 uA
+     - 1.64 pA
+
+The pfet weakens less than the nfet from tt to ss, so a pfet sized to balance
+the inverter at tt leaves it far slower to fall than to rise at ss. Every cell
+must keep its rise and fall delays within a factor of 2 of each other at tt and
+at ss, which a pfet to nfet width ratio between 1.5 and 2.4 allows. The chosen
+ratio is 2.38, so inv_1 has an nfet of 0.42 and a pfet of 1.00.
+
+One nfet finger is at most 0.74 wide. lvtn spans y 0.19 to 1.30 and must
+enclose an nfet gate by 0.18 (lvtn.4b), which confines nfet gates to y 0.37 to
+1.11. One pfet finger is at most 1.12 wide, because pfet gates lie within
+y 1.84 to 2.96. A wider device is folded into fingers that share diffusion.
+
+The contacted gate pitch is 0.43, made of a licon of 0.17, 0.055 from licon to
+gate on each side, and a gate of 0.15.
+
+
+Cells
+-----
+
+.. list-table:: Cells drawn
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Size
+     - nfet
+     - pfet
+     - LEF class
+   * - sky130_dc_sc_lv__inv_1
+     - 3
+     - 1.44 by 3.33
+     - 0.42
+     - 1.00
+     - CORE
+   * - sky130_dc_sc_lv__tapvpwrvgnd_1
+     - 1
+     - 0.48 by 3.33
+     - none
+     - none
+     - CORE WELLTAP
+
+The tap cell ties the substrate to VGND and the nwell to VPWR. Its p-tap spans
+y 0.33 to 1.13 and its n-tap y 2.19 to 2.99, each 0.20 wide and centred on
+column C0, and each is joined by li1 to its rail. psdm covers the substrate tap
+from y 0.19 to 1.275 and nsdm covers the nwell tap from y 2.04 to 3.14. The
+template implants are kept only as strips at the rails, nsdm from y -0.19 to
+0.19 at VGND and psdm from y 3.14 to 3.52 at VPWR, so that the implants of
+abutting cells still merge. The tap cell has no lvtn.
+
+The rest of the first release (dlxtp_1, dfxtp_1, schmittinv_1, inv_2, buf_2,
+conb_1, fill_1, fill_2, dfrtp_1 and edfxtp_1) is not drawn yet and stands in
+the pending list, signoff/pending.
+
+
+Sequential cells
+----------------
+
+The latch and every flop are static and are made race-free under clock
+overlap by their structure. The latch is D, a clocked inverter to the storage
+node X, and an inverter from X to Q. A flop is an input inverter, the master's
+clocked inverter to X1, the slave's clocked inverter from X1 to X2, and an
+output inverter from X2 to Q, with a keeper on X1 and on X2. The master is
+transparent while CLK is low and the slave while CLK is high. Both clock phases
+are made inside the cell from CLK by two inverters.
+
+The parity rule governs both. The latch has an even number of inversions from D
+to Q, so Q follows D. A flop has no inversion between its clocked stages.
+When a slow clock edge makes the two phases overlap, both high or both low,
+only pull-downs or only pull-ups are then enabled in both clocked stages. With
+both phases high the master can only pull X1 down, and a fall at X1 needs a
+pull-up in the slave to pass. Both phases low is the same case with the
+pull-ups. Data therefore cannot race through. An odd number of inversions
+between the clocked stages leaves the flop race-free only by timing.
+
+Keeper feed
+~~~~~~~~~~~
+
+To be filled in from the keeper study.
+
+
+Views
+-----
+
+.. list-table:: Views of a cell
+   :header-rows: 1
+
+   * - View
+     - Source
+     - Made by
+   * - Schematic
+     - cells/FAMILY/CELL.cdl, written apart from the layout and never
+       derived from it
+     - not generated
+   * - Layout
+     - cells/FAMILY/layout.py, a laygo2 design on the template's grids
+     - laygo2 for placement and routing, leaf devices drawn by gdstk, GDS
+       written by the project's own gdstk exporter into build/ only
+   * - LEF
+     - the built GDS
+     - layout/lef.py, with pins, obstructions, and the antenna gate and
+       diffusion areas
+
+laygo2 0.6.9 serves only as the layout database and grid engine. Its GDS
+writer ignores the unit scale, drops instance transforms, leaves referenced
+cells out and puts labels on layer 0, so gdstk is used there instead, both for
+the leaf devices and for writing the GDS. GDS is never committed.

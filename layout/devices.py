@@ -1,0 +1,164 @@
+"""Leaf cells drawn with gdstk: transistors, contacts and taps, each wrapped as a laygo2 template."""
+
+import gdstk
+import numpy as np
+from laygo2.object.physical import Pin
+from laygo2.object.template import NativeInstanceTemplate
+
+from layout import template as t
+from layout.layers import LAYERS
+
+LIBRARY = "sky130_dc_sc_lv"
+PREFIX = "sky130_dc_sc_lv__leaf_"
+
+LICON = 0.17
+LICON_SPACE = 0.17
+LICON_GATE_SPACE = 0.055
+DIFF_LICON_END = 0.04
+DIFF_LICON_SIDE = 0.06
+TAP_LICON_END = 0.12
+LI_LICON_END = 0.08
+POLY_ENDCAP = 0.13
+POLY_LICON_SIDE = 0.05
+POLY_LICON_END = 0.08
+MCON = 0.17
+MET1_MCON_END = 0.06
+MET1_MCON_SIDE = 0.03
+
+CONTACT_PITCH = LICON + 2 * LICON_GATE_SPACE + t.GATE_LENGTH
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8"}
+
+
+class Leaf:
+    """A gdstk cell with the laygo2 template that places it; coordinates in nm."""
+
+    def __init__(self, name, cell, pins):
+        self.name = name
+        self.cell = cell
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        bbox = np.array([[t.nm(x0), t.nm(y0)], [t.nm(x1), t.nm(y1)]])
+        self.template = NativeInstanceTemplate(libname=LIBRARY, cellname=name, bbox=bbox, pins=pins)
+
+
+def _box(cell, layer, x0, y0, x1, y1):
+    layer_number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
+
+
+def _pin(name, layer, x0, y0, x1, y1):
+    xy = np.array([[t.nm(x0), t.nm(y0)], [t.nm(x1), t.nm(y1)]])
+    return Pin(xy=xy, layer=[layer, "drawing"], netname=name)
+
+
+def licon_stack(bottom, top, end):
+    """Centres of licons along a contact column between bottom and top, keeping end enclosure."""
+    room = top - bottom - 2 * end
+    count = int((room - LICON + 1e-9) // (LICON + LICON_SPACE)) + 1
+    if room < LICON:
+        raise ValueError(f"no room for a licon between {bottom} and {top}")
+    span = count * LICON + (count - 1) * LICON_SPACE
+    first = (bottom + top - span) / 2 + LICON / 2
+    return [round(first + k * (LICON + LICON_SPACE), 4) for k in range(count)]
+
+
+_cache = {}
+
+
+def mos(kind, width, fingers=1, bottom=None):
+    """A row of fingers sharing diffusion; contact k is centred at x = 0.24 + k * CONTACT_PITCH.
+
+    The template origin is the site's lower left, so placing it on the site grid
+    puts contact 0 on an li1 column. Gates are joined only by the cell.
+    """
+    if kind not in ("nfet", "pfet"):
+        raise ValueError(f"unknown device kind {kind}")
+    limit = t.NFET_FINGER_MAX if kind == "nfet" else t.PFET_FINGER_MAX
+    if not t.MIN_WIDTH - 1e-9 <= width <= limit + 1e-9:
+        raise ValueError(f"{kind} finger width {width} outside {t.MIN_WIDTH} to {limit}")
+    gate_bottom, gate_top = (t.NFET_GATE_BOTTOM, t.NFET_GATE_TOP) if kind == "nfet" else (t.PFET_GATE_BOTTOM, t.PFET_GATE_TOP)
+    if bottom is None:
+        bottom = gate_bottom if kind == "nfet" else gate_top - width
+    top = bottom + width
+    if bottom < gate_bottom - 1e-9 or top > gate_top + 1e-9:
+        raise ValueError(f"{kind} gate {bottom} to {top} leaves the template's gate extent")
+
+    model = MODELS[kind].removeprefix("sky130_fd_pr__")
+    name = f"{PREFIX}{model}_w{t.nm(width)}_f{fingers}_y{t.nm(bottom)}"
+    if name in _cache:
+        return _cache[name]
+    cell = gdstk.Cell(name)
+    x0 = t.COLUMN_OFFSET
+    contacts = [x0 + k * CONTACT_PITCH for k in range(fingers + 1)]
+    _box(cell, "diff", contacts[0] - LICON / 2 - DIFF_LICON_END, bottom, contacts[-1] + LICON / 2 + DIFF_LICON_END, top)
+
+    pins = {}
+    for k in range(fingers):
+        gate = x0 + CONTACT_PITCH / 2 + k * CONTACT_PITCH
+        _box(cell, "poly", gate - t.GATE_LENGTH / 2, bottom - POLY_ENDCAP, gate + t.GATE_LENGTH / 2, top + POLY_ENDCAP)
+        pins[f"G{k}"] = _pin(f"G{k}", "poly", gate - t.GATE_LENGTH / 2, bottom - POLY_ENDCAP, gate + t.GATE_LENGTH / 2, top + POLY_ENDCAP)
+    centres = licon_stack(bottom, top, DIFF_LICON_SIDE)
+    for k, x in enumerate(contacts):
+        for y in centres:
+            _box(cell, "licon1", x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
+        li_bottom = centres[0] - LICON / 2 - LI_LICON_END
+        li_top = centres[-1] + LICON / 2 + LI_LICON_END
+        _box(cell, "li1", x - LICON / 2, li_bottom, x + LICON / 2, li_top)
+        pins[f"C{k}"] = _pin(f"C{k}", "li1", x - LICON / 2, li_bottom, x + LICON / 2, li_top)
+    leaf = _cache[name] = Leaf(name, cell, pins)
+    return leaf
+
+
+def poly_contact():
+    """licon on a poly pad with its li1; centred on the site's li1 column at y = 0."""
+    name = f"{PREFIX}polycon"
+    if name in _cache:
+        return _cache[name]
+    cell = gdstk.Cell(name)
+    x = t.COLUMN_OFFSET
+    half = LICON / 2
+    _box(cell, "licon1", x - half, -half, x + half, half)
+    _box(cell, "poly", x - half - POLY_LICON_SIDE, -half - POLY_LICON_END, x + half + POLY_LICON_SIDE, half + POLY_LICON_END)
+    _box(cell, "li1", x - half, -half - LI_LICON_END, x + half, half + LI_LICON_END)
+    pins = {"P": _pin("P", "poly", x - half - POLY_LICON_SIDE, -half - POLY_LICON_END, x + half + POLY_LICON_SIDE, half + POLY_LICON_END)}
+    leaf = _cache[name] = Leaf(name, cell, pins)
+    return leaf
+
+
+def tap(kind, bottom, top, width=0.20):
+    """A substrate (ptap) or nwell (ntap) tap with its licons and li1, centred on the site's column."""
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"unknown tap kind {kind}")
+    name = f"{PREFIX}{kind}_w{t.nm(width)}_y{t.nm(bottom)}_{t.nm(top)}"
+    if name in _cache:
+        return _cache[name]
+    cell = gdstk.Cell(name)
+    x = t.COLUMN_OFFSET
+    _box(cell, "tap", x - width / 2, bottom, x + width / 2, top)
+    centres = licon_stack(bottom, top, TAP_LICON_END)
+    for y in centres:
+        _box(cell, "licon1", x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
+    li_bottom = centres[0] - LICON / 2 - LI_LICON_END
+    li_top = centres[-1] + LICON / 2 + LI_LICON_END
+    _box(cell, "li1", x - width / 2, li_bottom, x + width / 2, li_top)
+    pins = {"T": _pin("T", "li1", x - width / 2, li_bottom, x + width / 2, li_top)}
+    leaf = _cache[name] = Leaf(name, cell, pins)
+    return leaf
+
+
+def mcon():
+    """mcon with its met1 pad, centred at the origin, for li1 to met1 crossings."""
+    name = f"{PREFIX}mcon"
+    if name in _cache:
+        return _cache[name]
+    cell = gdstk.Cell(name)
+    half = MCON / 2
+    _box(cell, "mcon", -half, -half, half, half)
+    _box(cell, "li1", -half, -half, half, half)
+    _box(cell, "met1", -half - MET1_MCON_SIDE, -half - MET1_MCON_END, half + MET1_MCON_SIDE, half + MET1_MCON_END)
+    leaf = _cache[name] = Leaf(name, cell, {})
+    return leaf
+
+
+def cells():
+    """Every leaf cell drawn so far, by name, for the exporter."""
+    return {name: leaf.cell for name, leaf in _cache.items()}

@@ -1,0 +1,42 @@
+import pytest
+
+from layout import devices
+from layout import template as t
+
+
+@pytest.mark.parametrize("kind, width", [("nfet", 0.42), ("nfet", 0.74), ("pfet", 0.42), ("pfet", 1.12)])
+def test_widths_at_the_limits_are_drawn(kind, width):
+    leaf = devices.mos(kind, width)
+    assert leaf.name.startswith(devices.PREFIX)
+
+
+@pytest.mark.parametrize("kind, width", [("nfet", 0.415), ("nfet", 0.745), ("pfet", 0.415), ("pfet", 1.125)])
+def test_widths_past_the_limits_fail(kind, width):
+    with pytest.raises(ValueError, match="outside"):
+        devices.mos(kind, width)
+
+
+def test_gate_outside_the_template_extent_fails():
+    with pytest.raises(ValueError, match="gate extent"):
+        devices.mos("nfet", 0.42, bottom=t.NFET_GATE_BOTTOM - 0.005)
+    with pytest.raises(ValueError, match="gate extent"):
+        devices.mos("pfet", 1.0, bottom=t.PFET_GATE_TOP - 0.995)
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(ValueError, match="unknown"):
+        devices.mos("nokit_fet", 0.42)
+
+
+def test_licon_stack_counts():
+    # 0.17 licons at 0.34 pitch inside 0.06 end enclosure
+    assert len(devices.licon_stack(0.37, 0.79, 0.06)) == 1
+    assert len(devices.licon_stack(1.96, 2.96, 0.06)) == 3
+    assert devices.licon_stack(0.0, 0.63, 0.06) == pytest.approx([0.145, 0.485])
+    with pytest.raises(ValueError, match="no room"):
+        devices.licon_stack(0.0, 0.285, 0.06)
+
+
+def test_leaf_names_carry_the_kit_device():
+    assert "nfet_01v8_lvt" in devices.mos("nfet", 0.42).name
+    assert "pfet_01v8" in devices.mos("pfet", 1.0).name

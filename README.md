@@ -1,0 +1,57 @@
+# sky130_dc_sc_lv and datumcheck
+
+This project makes two things.
+
+- **sky130_dc_sc_lv** is a standard-cell library for SKY130 that works at a 0.5 V supply.
+  Every cell is drawn on one row template of 3.33 um height with the site `unitlv`
+  (0.48 by 3.33). nMOS devices are `sky130_fd_pr__nfet_01v8_lvt` and pMOS devices
+  `sky130_fd_pr__pfet_01v8`. Wells are tied only by the tap cell.
+- **datumcheck** is a Python QA kit that checks any cell library for abutment, pin access,
+  grid, wells and taps, and LEF against GDS. It is run on this library, on the kit's
+  sky130_fd_sc_hd and on the sky130hs platform. It is not built yet.
+
+The row template, device policy and cells are described in doc/library.rst, and the design
+review record in doc/design_review.rst.
+
+## Commands
+
+| Command | What it does |
+| --- | --- |
+| `make library` | builds the cells (GDS in build/, LEF), signs them off and prints the open items |
+| `make test` | what CI runs: unit tests, `make cells`, the whole sign-off run, and the open items |
+| `make venv` | makes the Python virtual environment in .venv |
+| `make lef-update` | copies freshly built LEF over the committed views in lef/ |
+
+`.ci/run` installs what is missing, makes the virtual environment and calls `make test`.
+
+## Tools
+
+The build needs Python 3.11 or later with the packages of pyproject.toml, and the
+SKY130A kit under `$PDK_ROOT`. Sign-off needs the machine's `signoff` command, with the
+Magic, Netgen, KLayout and ngspice it drives. `signoff run signoff/sky130_dc_sc_lv.toml`
+judges DRC, LVS, extraction, LEF, originality, abutment, logic, Liberty, arcs, the
+specification table and rebuilt views. Its last line decides: only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, which CI prints. The project writes no checks of its own for what
+`signoff` judges.
+
+## Layout generation
+
+Cells are laygo2 0.6.9 designs placed and routed on the template's grids (the site grid of
+0.48, li1 columns at x = 0.24 + 0.48 i, met1 tracks at y = 0.185 + 0.37 j). Leaf devices,
+contacts and taps are drawn with gdstk. laygo2 falls short at GDS output: its writer
+ignores the unit scale, drops instance transforms, leaves referenced cells out and puts
+labels on layer 0. The GDS is therefore written by the project's own gdstk exporter
+(layout/export.py), and the LEF by the project's writer from that GDS read with klayout.db
+(layout/lef.py).
+
+## Folders
+
+| Folder | Contents |
+| --- | --- |
+| cells/FAMILY/ | CDL schematic and layout generator of each cell family |
+| layout/ | row template, grids, leaf devices, GDS exporter, LEF writer |
+| lef/ | committed LEF views and the site |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | unit tests; tests/cases holds inputs the project writes |
+| doc/ | library manual and design review record |
