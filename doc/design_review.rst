@@ -147,8 +147,17 @@ against the specification.
    * - S1
      - A keeper fed from the output pin Q can lose a value just written to
        the storage node when Q is heavily loaded.
-     - To be filled in from the keeper study.
-     - To be filled in from the keeper study.
+     - Held for the plan. A schematic simulation of the planned latch at ss
+       (no layout) stored 0, raised D and let GATE fall 0.6 to 1.2 us later
+       with 50 fF on Q. Q was still under 0.2 V, the keeper read it as 0 and
+       the 1 was lost. A keeper fed from an inverter on X kept the 1 from
+       0.6 us on at both 2 fF and 50 fF. With 2 fF the planned latch needed
+       0.45 us, so its setup time depends on the load on Q.
+     - The latch and flops are not built yet. Their description in the
+       library manual (section Sequential cells) now feeds every keeper from
+       an inverter on its storage node and drives Q from a separate
+       inverter, and constraints are to be characterised at the largest load
+       as well. A bench of the loaded write is on the pending list.
    * - S2
      - Abutment checks of cell pairs miss a spacing fault across a narrow
        cell. A logic cell, a fill without nwell and a logic cell leave their

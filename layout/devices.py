@@ -24,6 +24,11 @@ POLY_LICON_END = 0.08
 MCON = 0.17
 MET1_MCON_END = 0.06
 MET1_MCON_SIDE = 0.03
+VIA = 0.15
+MET1_VIA_END = 0.085
+MET1_VIA_SIDE = 0.055
+MET2_VIA_END = 0.085
+MET2_VIA_SIDE = 0.055
 
 CONTACT_PITCH = LICON + 2 * LICON_GATE_SPACE + t.GATE_LENGTH
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8"}
@@ -155,6 +160,20 @@ def mcon():
     _box(cell, "mcon", -half, -half, half, half)
     _box(cell, "li1", -half, -half, half, half)
     _box(cell, "met1", -half - MET1_MCON_SIDE, -half - MET1_MCON_END, half + MET1_MCON_SIDE, half + MET1_MCON_END)
+    leaf = _cache[name] = Leaf(name, cell, {})
+    return leaf
+
+
+def via():
+    """via with its met1 and met2 pads, centred at the origin, for met1 to met2 crossings."""
+    name = f"{PREFIX}via"
+    if name in _cache:
+        return _cache[name]
+    cell = gdstk.Cell(name)
+    half = VIA / 2
+    _box(cell, "via", -half, -half, half, half)
+    _box(cell, "met1", -half - MET1_VIA_SIDE, -half - MET1_VIA_END, half + MET1_VIA_SIDE, half + MET1_VIA_END)
+    _box(cell, "met2", -half - MET2_VIA_END, -half - MET2_VIA_SIDE, half + MET2_VIA_END, half + MET2_VIA_SIDE)
     leaf = _cache[name] = Leaf(name, cell, {})
     return leaf
 

@@ -87,30 +87,39 @@ def placement_grid():
     return PlacementGrid(name="site", vgrid=x, hgrid=y)
 
 
-def routing_grid(via_template):
-    """li1 columns (vertical) crossed by met1 tracks (horizontal), with mcon at crossings."""
+def _routing_grid(name, vertical, horizontal, vertical_width, horizontal_width, via_template):
     from laygo2.object.grid import CircularMapping as Mapping
     from laygo2.object.grid import CircularMappingArray as MappingArray
     from laygo2.object.grid import OneDimGrid, RoutingGrid
 
-    x = OneDimGrid(name="li1_columns", scope=[0, nm(COLUMN_PITCH)], elements=[nm(COLUMN_OFFSET)])
-    y = OneDimGrid(name="met1_tracks", scope=[0, nm(MET1_TRACK_PITCH)], elements=[nm(MET1_TRACK_OFFSET)])
+    x = OneDimGrid(name=f"{vertical}_columns", scope=[0, nm(COLUMN_PITCH)], elements=[nm(COLUMN_OFFSET)])
+    y = OneDimGrid(name=f"{horizontal}_tracks", scope=[0, nm(MET1_TRACK_PITCH)], elements=[nm(MET1_TRACK_OFFSET)])
     return RoutingGrid(
-        name="li1_met1",
+        name=name,
         vgrid=x,
         hgrid=y,
-        vwidth=Mapping([nm(0.17)]),
-        hwidth=Mapping([nm(0.14)]),
-        vextension=Mapping([nm(0.085)]),
+        vwidth=Mapping([nm(vertical_width)]),
+        hwidth=Mapping([nm(horizontal_width)]),
+        vextension=Mapping([nm(vertical_width / 2)]),
         hextension=Mapping([nm(0.145)]),
-        vlayer=Mapping([["li1", "drawing"]], dtype=object),
-        hlayer=Mapping([["met1", "drawing"]], dtype=object),
-        pin_vlayer=Mapping([["li1", "pin"]], dtype=object),
-        pin_hlayer=Mapping([["met1", "pin"]], dtype=object),
+        vlayer=Mapping([[vertical, "drawing"]], dtype=object),
+        hlayer=Mapping([[horizontal, "drawing"]], dtype=object),
+        pin_vlayer=Mapping([[vertical, "pin"]], dtype=object),
+        pin_hlayer=Mapping([[horizontal, "pin"]], dtype=object),
         viamap=MappingArray(elements=np.array([[via_template]], dtype=object), dtype=object),
         xcolor=Mapping([None], dtype=object),
         ycolor=Mapping([None], dtype=object),
         primary_grid="vertical",
-        vextension0=Mapping([nm(0.085)]),
+        vextension0=Mapping([nm(vertical_width / 2)]),
         hextension0=Mapping([nm(0.145)]),
     )
+
+
+def routing_grid(via_template):
+    """li1 columns crossed by met1 tracks, with mcon at the crossings."""
+    return _routing_grid("li1_met1", "li1", "met1", 0.17, 0.14, via_template)
+
+
+def met2_grid(via_template):
+    """met2 columns over the li1 columns, crossed by met1 tracks, with via at the crossings."""
+    return _routing_grid("met2_met1", "met2", "met1", 0.14, 0.14, via_template)

@@ -125,3 +125,14 @@ def test_cli(case, tmp_path, capsys):
     errors = capsys.readouterr().err.splitlines()
     assert len(errors) == 2 and all(line.startswith("lef: ") for line in errors)
     assert not (tmp_path / "missing.lef").exists() and not (tmp_path / "bad.lef").exists()
+
+
+def test_cell_without_well_pins(tmp_path):
+    path = tmp_path / "tap.gds"
+    write_case(path, drop=("VPB", "VNB"))
+    text = make_lef(path, CELL, PINS, cell_class="CORE WELLTAP", wells=False)
+    pins, _ = blocks(text)
+    assert sorted(pins) == ["A", "VGND", "VPWR", "Y"]
+    assert "  CLASS CORE WELLTAP ;\n" in text
+    with pytest.raises(LefError, match="VNB has no label|VPB has no label"):
+        make_lef(path, CELL, PINS, cell_class="CORE WELLTAP")

@@ -50,3 +50,17 @@ def test_tracks_and_columns():
     assert [round(template.met1_track(j), 3) for j in (0, 8)] == [0.185, 3.145]
     assert round(template.column(2), 3) == 1.2
     assert 1.5 <= template.PFET_TO_NFET_RATIO <= 2.4
+
+
+def test_routing_grids_put_wires_on_columns_and_tracks():
+    from laygo2.object.database import Design
+
+    from layout import devices
+
+    design = Design(name="grid_case", libname="testlib")
+    li1 = design.route(template.routing_grid(devices.mcon().template), [[2, 1], [2, 7]])
+    met2 = design.route(template.met2_grid(devices.via().template), [[1, 2], [1, 3]])
+    assert li1.layer[0] == "li1" and met2.layer[0] == "met2"
+    assert li1.xy.tolist() == [[1200, 555], [1200, 2775]]
+    assert met2.xy.tolist() == [[720, 925], [720, 1295]]
+    assert (li1.hextension, li1.vextension) == (85, 85)

@@ -1,4 +1,4 @@
-"""sky130_dc_sc_lv__inv_1: A on column C0, Y on C1, source contacts to the rails."""
+"""Layout generator of sky130_dc_sc_lv__inv_1."""
 
 from laygo2.object.database import Design
 

@@ -1,4 +1,4 @@
-"""sky130_dc_sc_lv__tapvpwrvgnd_1: substrate tap to VGND and nwell tap to VPWR, one site."""
+"""Layout generator of sky130_dc_sc_lv__tapvpwrvgnd_1."""
 
 from laygo2.object.database import Design
 
