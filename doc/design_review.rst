@@ -156,8 +156,8 @@ against the specification.
      - The latch and flops are not built yet. Their description in the
        library manual (section Sequential cells) now feeds every keeper from
        an inverter on its storage node and drives Q from a separate
-       inverter, and constraints are to be characterised at the largest load
-       as well. A bench of the loaded write is on the pending list.
+       inverter. A bench of the loaded write is on the pending list. The
+       change had its own review, in the table below.
    * - S2
      - Abutment checks of cell pairs miss a spacing fault across a narrow
        cell. A logic cell, a fill without nwell and a logic cell leave their
@@ -178,3 +178,67 @@ against the specification.
        The datumcheck rule that an input pin without gate area fails, and the
        antenna check of the routed block, are not built yet and are on the
        pending list.
+
+The keeper feed that answers S1 changes the architecture, so it was reviewed
+before any latch or flop is drawn. A reviewer with no part in it was given the
+requirements and the change and hunted faults in schematic simulations at 25 C
+with nfet 0.42 and pfet 1.00 devices. No layout was simulated, and the
+overlap bench was run only at ss, 0.5 V and 5 us ramps.
+
+.. list-table:: Review of the keeper feed
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A reset flop that forces X1 down with one 0.42 nfet and X2 up with one
+       1.00 pfet. At ss and 0.4 V with CLK high, the X1 keeper, fed from X1B,
+       holds X1 at 0.38 V against the forcing nfet, and Q returns to 1 on
+       release of RESET_B with no clock edge.
+     - blocks sign-off
+     - Reset without ratioed fights. The input inverter becomes NAND2(D,
+       RESET_B), X1B NAND2(X1, RESET_B) and X2B NOR2(X2, reset). In the same
+       simulation it reset with CLK high, low and running, and drew 25 pA.
+     - The dfrtp_1 description in the library manual. The reset flop is not
+       built yet.
+   * - K2
+     - Constraints at 50 fF come out smaller than at 0.5 fF (flop setup 0.16
+       to 0.18 us against 0.18 to 0.20 us at ss), because the 10% push-out
+       hides a fixed internal delay behind a long clock-to-Q.
+     - wrong result
+     - Characterise constraints at the smallest load only, and keep one
+       check at 50 fF that fails if setup grows with load.
+     - The characterisation rule in the library manual. Sequential
+       characterisation is not built yet.
+   * - K3
+     - An enable flop whose hold input is X1 keeps a DE pulse given while
+       CLK is low (tt, 0.5 V), so Q takes a value it should not.
+     - wrong result
+     - The hold input is X2B.
+     - The edfxtp_1 description in the library manual. Not built yet.
+   * - K4
+     - The latch's setup at light load grows by about 0.1 us at ss (fails at
+       0.5 us, holds from 0.6 us), because XB loads the storage node.
+     - costs time
+     - Accepted. The setup no longer depends on the load on Q.
+     - Sequential characterisation of dlxtp_1. Not built yet.
+   * - K5
+     - Two more transistors in the latch and four in each flop (about two
+       sites), and 22% more flop leakage at tt (32.5 to 39.7 pA).
+     - costs area
+     - Accepted. X1B cannot be dropped (K6).
+     - Cell areas and leakage when drawn.
+   * - K6
+     - Checked and found sound. The plan's X1 keeper fed from X2 races the
+       slave when CLK rises and never captured a 1 at tt. Parity holds with
+       the inverters outside the data path. At ss, 0.5 V and 5 us ramps with
+       D moved across each ramp in 11 steps, the changed flop settled in all
+       33 cases. At ss and 0.4 V the latch held its value for 40 us with D
+       toggling every 1 us.
+     - none
+     - none
+     - The overlap rows and latch_hold, when the cells are built.

@@ -321,7 +321,31 @@ between the clocked stages leaves the flop race-free only by timing.
 Keeper feed
 ~~~~~~~~~~~
 
-To be filled in from the keeper study.
+Every keeper is fed from an inverter on its own storage node, never from the
+output pin. The latch has X, an inverter to XB, and a keeper clocked inverter
+from XB back to X that is enabled only while GATE is low. Q is driven by a
+separate inverter from X, outside the loop. A flop has the same pair on each
+storage node (X1 to X1B, X2 to X2B) and drives Q from its own inverter on X2. A
+keeper fed from Q lets the load on Q decide whether a write survives: at ss
+with 50 fF on Q, the planned latch lost a 1 written up to 1.2 us before GATE
+fell. The X1B inverter also keeps the master's keeper from racing the slave
+when CLK rises, which a keeper fed from X2 lost at tt.
+
+The enable flop takes its hold input (the mux input selected while DE is low)
+from X2B, which has the polarity of Q and lies outside the master. X1 has the
+same polarity but sits in the master, so a DE pulse while CLK is low would be
+kept.
+
+The reset flop is reset without ratioed fights. The input inverter is a NAND2
+of D and RESET_B, the X1B inverter a NAND2 of X1 and RESET_B, and the X2B
+inverter a NOR2 of X2 and the internal complement of RESET_B. Single forcing
+transistors on X1 and X2 lost the fight with the X1 keeper at ss and 0.4 V,
+and Q returned to 1 on release with no clock edge.
+
+Setup, hold and pulse width are characterised at the smallest load. The
+push-out criterion hides a fixed internal delay behind a long output delay,
+so a large load gives smaller constraints. One check at 50 fF on Q must fail
+if setup grows with load.
 
 
 Views
