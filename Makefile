@@ -2,12 +2,13 @@ VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 BUILD := build
 CELLS := sky130_dc_sc_lv__inv_1 sky130_dc_sc_lv__tapvpwrvgnd_1
+CORNERS := tt_025C_0v50 ss_025C_0v50
 CONFIG := signoff/sky130_dc_sc_lv.toml
 
 # each step prints its own wall time
 timed = @start=$$(date +%s); $(2); status=$$?; echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv cells lef-update unit signoff pending test library clean
+.PHONY: all venv cells extract liberty views-update unit built-checks signoff pending test library clean
 
 all: library
 
@@ -19,23 +20,35 @@ venv:
 cells:
 	$(call timed,cells,$(PYTHON) -m layout.build --out $(BUILD) $(CELLS))
 
-# copy freshly built LEF over the committed views; signoff's rebuilt check compares them
-lef-update: cells
+extract: cells
+	$(call timed,extract,signoff extract $(CONFIG))
+
+# liberty and verilog go to build/; views-update copies them over the committed views
+liberty: extract
+	$(call timed,liberty,$(PYTHON) -m characterise --out $(BUILD))
+
+views-update: liberty
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+	cp $(foreach corner,$(CORNERS),$(BUILD)/lib/sky130_dc_sc_lv__$(corner).lib) lib/
+	cp $(BUILD)/verilog/*.v verilog/
 
 unit:
-	$(call timed,unit,$(PYTHON) -m pytest -q)
+	$(call timed,unit,$(PYTHON) -m pytest -q -m 'not built')
 
-signoff: cells
+# checks of the characterised figures against second simulations
+built-checks: liberty
+	$(call timed,built-checks,$(PYTHON) -m pytest -q -m built)
+
+signoff: liberty
 	$(call timed,signoff,signoff run $(CONFIG) | tee $(BUILD)/signoff.txt; tail -n 1 $(BUILD)/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)')
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit built-checks signoff pending
 
-library: cells signoff pending
+library: built-checks signoff pending
 
 clean:
 	rm -rf $(BUILD)

@@ -6,8 +6,9 @@ part in it, each hunting one kind of failure (ordinary operation, limits and
 mode changes, budgets). A later change to the architecture goes through the
 same review.
 
-At present only inv_1 and the tap cell are built, and ``signoff run`` covers
-drc, lvs, pex, lef, original and abutment on them. A finding whose covering
+At present only inv_1 and the tap cell are built. ``signoff run`` covers drc,
+lvs, pex, lef, original and abutment on both, and logic, liberty and arcs on
+inv_1, with a stated bench for the tap cell. A finding whose covering
 test or run belongs to a later part is marked as not run yet.
 
 .. list-table:: Findings of the review of the plan
@@ -28,8 +29,10 @@ test or run belongs to a later part is marked as not run yet.
        points and bisection steps in its control block. Constraint grids of
        three by three, bisection stopped within 2%, time step scaled to the
        expected delay.
-     - ``make liberty`` output in CI, with model loads, CPU seconds and a
-       two-core projection. Part of characterisation, not run yet.
+     - ``make liberty`` output in CI, with model loads, transients, CPU
+       seconds and a two-core projection. Run for inv_1 at both corners: 4
+       model loads, 200 transients, 38.8 CPU s, projected to 19.5 s on two
+       cores. Constraint tables belong to the latch and are not run yet.
    * - R2
      - An input inverter, a clocked inverter and an output inverter make
        three inversions, so the latch gives Q = !D and a flop of two such
@@ -73,7 +76,7 @@ test or run belongs to a later part is marked as not run yet.
        pfet to nfet ratio between 1.5 and 2.4. datumcheck carries lvtn.4b in
        its own rule table.
      - In part now. inv_1 is drawn with a single nfet finger of 0.42 and a
-       single pfet finger of 1.00 inside the gate extents, and ``signoff
+       single pfet finger of 0.67 inside the gate extents, and ``signoff
        run`` checks drc on inv_1. The drc of inv_2 and buf_2 and the
        datumcheck lvtn cases at 0.175 and 0.18 belong to later parts and are
        not run yet.

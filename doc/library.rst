@@ -9,7 +9,7 @@ the tap cell, so logic cells hold no tap (a separate-tap policy). Cells are
 named as in the kit, ``sky130_dc_sc_lv__<function>_<drive>``, and use the kit's
 pin names (A, Y, VPWR, VGND, VPB, VNB and so on).
 
-At this stage inv_1 and the tap cell are drawn. No cell is characterised yet.
+At this stage inv_1 and the tap cell are drawn, and inv_1 is characterised at tt and ss.
 
 All dimensions in this manual are in micrometres.
 
@@ -138,7 +138,7 @@ generator.
      - 0.42
    * - pfet to nfet width ratio (a ratio, no unit)
      - ``PFET_TO_NFET_RATIO``
-     - 2.38
+     - 1.6
    * - Tap distance of the platform's tapcell
      - ``TAP_DISTANCE``
      - 14.0
@@ -248,8 +248,16 @@ its section Devices and sizing.
 The pfet weakens less than the nfet from tt to ss, so a pfet sized to balance
 the inverter at tt leaves it far slower to fall than to rise at ss. Every cell
 must keep its rise and fall delays within a factor of 2 of each other at tt and
-at ss, which a pfet to nfet width ratio between 1.5 and 2.4 allows. The chosen
-ratio is 2.38, so inv_1 has an nfet of 0.42 and a pfet of 1.00.
+at ss, which a pfet to nfet width ratio between 1.5 and 2.4 allows. The rule
+is applied at the fastest input slew of the tables, over every load, because
+at slow input ramps the delay is dominated by where the input crosses the
+switching threshold. ``make liberty`` fails when a cell breaks it.
+
+The chosen ratio is 1.6, so inv_1 has an nfet of 0.42 and a pfet of 0.67.
+A first inv_1 with a ratio of 2.38 (pfet 1.00) fell 2.24 times slower than it
+rose at ss in its first characterisation, so the ratio was lowered. With 1.6
+the committed Liberty gives a fall 1.73 times slower than the rise at ss and a
+rise 1.29 times slower than the fall at tt, at an input slew of 1 ns.
 
 One nfet finger is at most 0.74 wide. lvtn spans y 0.19 to 1.30 and must
 enclose an nfet gate by 0.18 (lvtn.4b), which confines nfet gates to y 0.37 to
@@ -276,7 +284,7 @@ Cells
      - 3
      - 1.44 by 3.33
      - 0.42
-     - 1.00
+     - 0.67
      - CORE
    * - sky130_dc_sc_lv__tapvpwrvgnd_1
      - 1
@@ -347,6 +355,98 @@ push-out criterion hides a fixed internal delay behind a long output delay,
 so a large load gives smaller constraints. One check at 50 fF on Q must fail
 if setup grows with load.
 
+
+Characterisation
+----------------
+
+Liberty is made by the project's characteriser (characterise/) from the
+netlists that ``signoff extract`` writes, so it describes exactly what sign-off
+simulates again. ngspice runs in batch mode with one thread, under a process
+pool of one worker per core, and each worker has its own folder under
+build/characterise. Loading the combined models costs about 6 s of CPU, so one
+ngspice process serves one cell at one corner for one kind of table and loops
+over the table's points inside its control block (alterparam, reset, tran,
+meas). Every figure is echoed on a tagged line, and a run that misses one, or
+whose ngspice reports an error, stops the characterisation.
+
+.. list-table:: Conventions
+   :header-rows: 1
+
+   * - Item
+     - Convention
+   * - Corners
+     - tt_025C_0v50 (tt, 0.50 V, 25 C) and ss_025C_0v50 (ss, 0.50 V, 25 C),
+       combined models at the corner's section, gmin 1e-12
+   * - Thresholds
+     - delay at 50% of the supply on input and output, transition from 20% to
+       80% with slew_derate_from_library 1.0
+   * - Driver
+     - a straight ramp, whose full swing takes the table's slew divided by 0.6
+   * - Input slews
+     - 1, 3.55, 12.6, 44.72, 158.7, 563.5 and 2000 ns
+   * - Loads
+     - 0.5, 1.077, 2.321, 5, 10.77, 23.21 and 50 fF
+   * - Side inputs
+     - every state that an arc's when allows is run, and the slowest is written
+   * - Pin capacitance
+     - charge drawn from the driving source over the swing, for each edge, at
+       a slew of 10 ns with 0.5 fF on the output
+   * - Leakage
+     - operating point in every input state, power of all sources
+   * - Internal energy
+     - supply charge times the supply, less the leakage before and after the
+       edge and, for a rising output, the load's C times the supply squared
+   * - Transient length
+     - 25 spans of the ramp plus 8 ns/fF (tt) or 40 ns/fF (ss) times the load
+       and 2 fF, with a step of a fiftieth of a span; the output must end
+       within 1% of its rail
+   * - Verilog
+     - specify delays from the typical Liberty at table point (2, 2), a slew
+       of 12.6 ns and a load of 2.321 fF
+
+``make liberty`` prints the model loads, transients and CPU seconds of every
+job and their projection to a two-core machine, scheduling the longest job
+first. It also fails when a cell breaks the rise and fall rule of section
+Devices and sizing. The run that characterised the committed Liberty of inv_1
+(8 cores) gave the figures below.
+
+.. list-table:: Characterisation cost of inv_1
+   :header-rows: 1
+
+   * - Corner
+     - Job
+     - Transients
+     - CPU s
+   * - tt_025C_0v50
+     - pin capacitance and leakage
+     - 2
+     - 6.8
+   * - tt_025C_0v50
+     - delay, transition and energy tables
+     - 98
+     - 12.4
+   * - ss_025C_0v50
+     - pin capacitance and leakage
+     - 2
+     - 6.7
+   * - ss_025C_0v50
+     - delay, transition and energy tables
+     - 98
+     - 12.8
+
+In all, 4 model loads and 200 transients took 38.8 CPU s, projected to 19.5 s
+on two cores.
+
+The tap cell has no Liberty entry, as the kit describes its tap cells in LEF
+only (CLASS CORE WELLTAP). Sign-off judges it by a stated bench in place of
+logic and arcs, tap_tie (benches/tap_tie.sp), with the reason that it has no
+logic and that its extraction shows only the capacitance between its rails.
+The bench measures the static current drawn from VPWR into the cell, which
+must stay at or below 1 pA, so a cell whose rails are bridged fails.
+
+The least supply of inv_1 (bench vmin_inv_1) is found by sweeping the supply
+down in 10 mV steps with each input level at its rail. The sign-off run of the
+same commit gave 170 mV at tt and 200 mV at ss, against the limit of 400 mV.
 
 Views
 -----

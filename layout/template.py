@@ -53,7 +53,7 @@ NPC_TOP = 1.665
 # devices
 GATE_LENGTH = 0.15
 MIN_WIDTH = 0.42
-PFET_TO_NFET_RATIO = 2.38
+PFET_TO_NFET_RATIO = 1.6
 
 # latch-up reach and tap placement of the platform
 TAP_DISTANCE = 14.0

@@ -8,7 +8,7 @@ from layout import template as t
 NAME = "sky130_dc_sc_lv__inv_1"
 SITES = 3
 NFET_WIDTH = 0.42
-PFET_WIDTH = 1.00
+PFET_WIDTH = 0.67
 PINS = {"A": "INPUT", "Y": "OUTPUT"}
 
 

@@ -1,0 +1,5 @@
+import sys
+
+from characterise.run import main
+
+sys.exit(main())

@@ -1,0 +1,71 @@
+"""Characterisation results of one cell at one corner, in Liberty units (ns, pF, nW, pJ)."""
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temperature: float
+
+
+@dataclass
+class Table:
+    slews: list[float]
+    loads: list[float]
+    values: list[list[float]]
+
+    def __post_init__(self):
+        if len(self.values) != len(self.slews) or any(len(row) != len(self.loads) for row in self.values):
+            raise ValueError(f"table of {len(self.values)} rows does not match {len(self.slews)} slews by {len(self.loads)} loads")
+
+
+@dataclass
+class Arc:
+    related_pin: str
+    sense: str
+    cell_rise: Table
+    cell_fall: Table
+    rise_transition: Table
+    fall_transition: Table
+    rise_energy: Table
+    fall_energy: Table
+    when: str = ""
+    timing_type: str = "combinational"
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str = ""
+    rise_capacitance: float = 0.0
+    fall_capacitance: float = 0.0
+    max_capacitance: float = 0.0
+    max_transition: float = 0.0
+    arcs: list[Arc] = field(default_factory=list)
+
+    @property
+    def capacitance(self):
+        return (self.rise_capacitance + self.fall_capacitance) / 2
+
+
+@dataclass
+class Leakage:
+    when: str
+    value: float
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    pins: list[Pin]
+    leakage: list[Leakage] = field(default_factory=list)
+    footprint: str = ""
+
+    @property
+    def cell_leakage_power(self):
+        return sum(item.value for item in self.leakage) / len(self.leakage) if self.leakage else 0.0

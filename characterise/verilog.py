@@ -1,0 +1,318 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from characterise.liberty import SUPPLIES
+
+TOKEN = re.compile(r'\s+|\\\n|/\*.*?\*/|"[^"]*"|[{}():;,]|[^\s{}():;,"\\]+', re.S)
+
+
+@dataclass
+class Group:
+    kind: str
+    arguments: list[str]
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [group for group in self.groups if group.kind == kind and (name is None or group.arguments[:1] == [name])]
+
+
+# liberty reading
+
+def tokens(text, source):
+    found = []
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None:
+            raise ValueError(f"{source}: unreadable text at line {text.count(chr(10), 0, position) + 1}")
+        token = match.group()
+        if not (token.isspace() or token == "\\\n" or token.startswith("/*")):
+            found.append(token)
+        position = match.end()
+    return found
+
+
+def unquote(token):
+    return token[1:-1] if token.startswith('"') else token
+
+
+class Reader:
+    def __init__(self, text, source):
+        self.items = tokens(text, source)
+        self.position = 0
+        self.source = source
+
+    def fail(self, message):
+        raise ValueError(f"{self.source}: {message}")
+
+    def next(self, context):
+        if self.position >= len(self.items):
+            self.fail(f"file ends inside {context}")
+        token = self.items[self.position]
+        self.position += 1
+        return token
+
+    def peek(self):
+        return self.items[self.position] if self.position < len(self.items) else None
+
+    def expect(self, wanted, context):
+        token = self.next(context)
+        if token != wanted:
+            self.fail(f"expected '{wanted}' in {context}, found '{token}'")
+
+    def arguments(self, context):
+        found = []
+        while True:
+            token = self.next(context)
+            if token == ")":
+                return found
+            if token != ",":
+                found.append(unquote(token))
+
+    def statement(self, parent):
+        kind = self.next(parent.kind)
+        context = f"{parent.kind} {kind}"
+        token = self.next(context)
+        if token == ":":
+            parent.attributes[kind] = unquote(self.next(context))
+            if self.peek() == ";":
+                self.position += 1
+            return
+        if token != "(":
+            self.fail(f"expected ':' or '(' after '{kind}', found '{token}'")
+        arguments = self.arguments(context)
+        if self.peek() == "{":
+            self.position += 1
+            group = Group(kind, arguments)
+            self.body(group)
+            parent.groups.append(group)
+            return
+        parent.attributes[kind] = arguments
+        if self.peek() == ";":
+            self.position += 1
+
+    def body(self, group):
+        while self.peek() != "}":
+            if self.peek() is None:
+                self.fail(f"file ends inside {group.kind} ({', '.join(group.arguments)})")
+            self.statement(group)
+        self.position += 1
+
+
+def read_liberty(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such Liberty file")
+    reader = Reader(path.read_text(), path)
+    top = Group("file", [])
+    while reader.peek() is not None:
+        reader.statement(top)
+    libraries = top.find("library")
+    if len(libraries) != 1 or not libraries[0].arguments:
+        reader.fail(f"expected one named library group, found {len(libraries)}")
+    return libraries[0]
+
+
+def table(group, name, where):
+    tables = group.find(name)
+    if len(tables) != 1:
+        raise ValueError(f"{where}: expected one {name} table, found {len(tables)}")
+    found = tables[0].attributes
+    try:
+        slews = [float(value) for value in found["index_1"][0].split(",")]
+        loads = [float(value) for value in found["index_2"][0].split(",")]
+        values = [[float(value) for value in row.split(",")] for row in found["values"]]
+    except (KeyError, IndexError, ValueError) as error:
+        raise ValueError(f"{where} {name}: unreadable table ({error})") from None
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise ValueError(f"{where} {name}: {len(values)} rows do not match {len(slews)} slews by {len(loads)} loads")
+    return slews, loads, values
+
+
+# liberty functions
+
+class Expression:
+    def __init__(self, text, names, where):
+        self.items = re.findall(r"[A-Za-z_][\w\[\]]*|[01]|\S", text)
+        self.position = 0
+        self.names = names
+        self.where = where
+        self.text = text
+
+    def fail(self, message):
+        raise ValueError(f"{self.where}: {message} in function '{self.text}'")
+
+    def peek(self):
+        return self.items[self.position] if self.position < len(self.items) else None
+
+    def take(self):
+        token = self.peek()
+        if token is None:
+            self.fail("unexpected end")
+        self.position += 1
+        return token
+
+    def parse(self):
+        if not self.items:
+            self.fail("empty expression")
+        tree = self.either()
+        if self.peek() is not None:
+            self.fail(f"unexpected '{self.peek()}'")
+        return tree
+
+    # liberty binds xor ahead of and, and and ahead of or
+    def either(self):
+        terms = [self.both()]
+        while self.peek() in ("|", "+"):
+            self.position += 1
+            terms.append(self.both())
+        return terms[0] if len(terms) == 1 else ("|", terms)
+
+    def both(self):
+        terms = [self.differ()]
+        while self.peek() in ("&", "*"):
+            self.position += 1
+            terms.append(self.differ())
+        return terms[0] if len(terms) == 1 else ("&", terms)
+
+    def differ(self):
+        terms = [self.unary()]
+        while self.peek() == "^":
+            self.position += 1
+            terms.append(self.unary())
+        return terms[0] if len(terms) == 1 else ("^", terms)
+
+    def unary(self):
+        token = self.take()
+        if token == "!":
+            tree = ("~", self.unary())
+        elif token == "(":
+            tree = self.either()
+            if self.take() != ")":
+                self.fail("unbalanced parenthesis")
+        elif token in ("0", "1"):
+            tree = f"1'b{token}"
+        elif token in self.names:
+            tree = token
+        else:
+            self.fail(f"'{token}' is not an input of the cell")
+        while self.peek() == "'":
+            self.position += 1
+            tree = ("~", tree)
+        return tree
+
+
+def render(tree):
+    if isinstance(tree, str):
+        return tree
+    operator, operand = tree
+    if operator == "~":
+        inner = render(operand)
+        return f"~{inner}" if isinstance(operand, str) or operand[0] == "~" else f"~({inner})"
+    parts = []
+    for term in operand:
+        text = render(term)
+        parts.append(text if isinstance(term, str) or term[0] in ("~", operator) else f"({text})")
+    return f" {operator} ".join(parts)
+
+
+def expression(text, names, where):
+    return render(Expression(text, names, where).parse())
+
+
+# verilog text
+
+def delay(value, where):
+    if value < 0:
+        raise ValueError(f"{where}: negative delay {value}")
+    digits = 3
+    while value > 0 and round(value, digits) == 0:
+        digits += 1
+    return f"{value:.{digits}f}"
+
+
+def verilog_text(cell, liberty_path, point, command, ports):
+    """Behavioural model of a Liberty cell, with the delays of table point (slew index, load index)."""
+    library = read_liberty(liberty_path)
+    library_name = library.arguments[0]
+    found = library.find("cell", cell)
+    if len(found) != 1:
+        raise ValueError(f"{liberty_path}: expected one cell {cell}, found {len(found)}")
+    pins = {group.arguments[0]: group for group in found[0].find("pin") if group.arguments}
+    directions = {name: group.attributes.get("direction") for name, group in pins.items()}
+    inputs = [name for name, direction in directions.items() if direction == "input"]
+    outputs = [name for name, direction in directions.items() if direction == "output"]
+    if len(inputs) + len(outputs) != len(pins):
+        raise ValueError(f"{cell}: pins other than inputs and outputs are not supported")
+    if not outputs:
+        raise ValueError(f"{cell}: no output pin in {liberty_path}")
+    if sorted(ports) != sorted(list(pins) + list(SUPPLIES)):
+        raise ValueError(f"{cell}: ports {', '.join(ports)} do not match the Liberty pins and supplies {', '.join(sorted(list(pins) + list(SUPPLIES)))}")
+
+    slew_index, load_index = point
+    assigns = []
+    paths = []
+    corners = []
+    for output in outputs:
+        group = pins[output]
+        where = f"{cell}/{output}"
+        function = group.attributes.get("function")
+        if not function:
+            raise ValueError(f"{where}: output pin has no function")
+        assigns.append((output, expression(function, inputs, where)))
+
+        arcs = group.find("timing")
+        if not arcs:
+            raise ValueError(f"{where}: no timing arc")
+        for arc in arcs:
+            related = arc.attributes.get("related_pin")
+            if related not in inputs:
+                raise ValueError(f"{where}: timing arc from '{related}', which is not an input")
+            arc_where = f"{where} from {related}"
+            kind = arc.attributes.get("timing_type", "combinational")
+            if kind != "combinational":
+                raise ValueError(f"{arc_where}: timing type {kind} is not supported")
+
+            delays = []
+            for name in ("cell_rise", "cell_fall"):
+                slews, loads, values = table(arc, name, arc_where)
+                if not (0 <= slew_index < len(slews) and 0 <= load_index < len(loads)):
+                    raise ValueError(f"{arc_where} {name}: point {tuple(point)} is outside the {len(slews)} by {len(loads)} table")
+                delays.append(delay(values[slew_index][load_index], f"{arc_where} {name}"))
+                corner = f"slew {slews[slew_index]:.6g} ns, load {loads[load_index]:.6g} pF"
+                if corner not in corners:
+                    corners.append(corner)
+
+            condition = arc.attributes.get("when")
+            prefix = f"if ({expression(condition, inputs, arc_where)}) " if condition else ""
+            head = f"{prefix}({related} => {output})"
+            if any(path.startswith(head + " =") for path in paths):
+                raise ValueError(f"{arc_where}: a second arc gives the same specify path {head}")
+            paths.append(f"{head} = ({delays[0]}, {delays[1]});")
+
+    lines = [
+        f"// generated by {command}; do not edit",
+        f"// delays of {library_name} at table point {tuple(point)}: {'; '.join(corners)}",
+        "`timescale 1ns / 1ps",
+        "",
+        f"module {cell} ({', '.join(ports)});",
+    ]
+    for port in ports:
+        lines.append(f"  {'output' if port in outputs else 'input'} {port};")
+    lines.append("")
+    for output, function in assigns:
+        lines.append(f"  assign {output} = (VPWR == 1'b1 && VGND == 1'b0) ? {function} : 1'bx;")
+    lines += ["", "  specify"]
+    lines += [f"    {path}" for path in paths]
+    lines += ["  endspecify", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def write_verilog(cell, liberty_path, point, path, command, ports):
+    text = verilog_text(cell, liberty_path, point, command, ports)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return text

@@ -18,9 +18,10 @@ review record in doc/design_review.rst.
 | Command | What it does |
 | --- | --- |
 | `make library` | builds the cells (GDS in build/, LEF), signs them off and prints the open items |
-| `make test` | what CI runs: unit tests, `make cells`, the whole sign-off run, and the open items |
+| `make test` | what CI runs: unit tests, the cells, characterisation and its checks against second simulations, the whole sign-off run, and the open items |
+| `make liberty` | extracts the cells with `signoff extract` and characterises them into build/lib and build/verilog |
+| `make views-update` | copies freshly built LEF, Liberty and Verilog over the committed views |
 | `make venv` | makes the Python virtual environment in .venv |
-| `make lef-update` | copies freshly built LEF over the committed views in lef/ |
 
 `.ci/run` installs what is missing, makes the virtual environment and calls `make test`.
 
@@ -51,7 +52,9 @@ labels on layer 0. The GDS is therefore written by the project's own gdstk expor
 | --- | --- |
 | cells/FAMILY/ | CDL schematic and layout generator of each cell family |
 | layout/ | row template, grids, leaf devices, GDS exporter, LEF writer |
-| lef/ | committed LEF views and the site |
+| characterise/ | ngspice characteriser, Liberty and Verilog writers |
+| benches/ | specification benches and the tap cell's stated bench |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | unit tests; tests/cases holds inputs the project writes |
 | doc/ | library manual and design review record |
