@@ -257,7 +257,7 @@ The chosen ratio is 1.6, so inv_1 has an nfet of 0.42 and a pfet of 0.67.
 A first inv_1 with a ratio of 2.38 (pfet 1.00) fell 2.24 times slower than it
 rose at ss in its first characterisation, so the ratio was lowered. With 1.6
 the committed Liberty gives a fall 1.73 times slower than the rise at ss and a
-rise 1.29 times slower than the fall at tt, at an input slew of 1 ns.
+rise 1.29 to 1.33 times slower than the fall at tt, at an input slew of 1 ns.
 
 One nfet finger is at most 0.74 wide. lvtn spans y 0.19 to 1.30 and must
 enclose an nfet gate by 0.18 (lvtn.4b), which confines nfet gates to y 0.37 to
