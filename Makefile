@@ -1,7 +1,9 @@
 VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 BUILD := build
-CELLS := sky130_dc_sc_lv__inv_1 sky130_dc_sc_lv__tapvpwrvgnd_1
+CELLS := sky130_dc_sc_lv__inv_1 sky130_dc_sc_lv__dlxtp_1 sky130_dc_sc_lv__tapvpwrvgnd_1
+# the tap cell has no logic and no Liberty entry
+CHARACTERISED := $(filter-out sky130_dc_sc_lv__tapvpwrvgnd_1,$(CELLS))
 CORNERS := tt_025C_0v50 ss_025C_0v50
 CONFIG := signoff/sky130_dc_sc_lv.toml
 
@@ -25,7 +27,7 @@ extract: cells
 
 # liberty and verilog go to build/; views-update copies them over the committed views
 liberty: extract
-	$(call timed,liberty,$(PYTHON) -m characterise --out $(BUILD))
+	$(call timed,liberty,$(PYTHON) -m characterise --out $(BUILD) $(CHARACTERISED))
 
 views-update: liberty
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/

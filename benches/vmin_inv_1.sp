@@ -25,7 +25,7 @@ while k ge 0
 end
 if pass[count - 1] eq 0
   echo "vmin_inv_1 fails at the full supply"
-  let least = 1000
+  let least = 1
 end
 let supply_mv = floor(least * 1000 + 0.5)
 print supply_mv

@@ -7,6 +7,9 @@ START_NS = 1.0
 SELF_LOAD_PF = 0.002
 SETTLE_SPANS = 25
 STEPS_PER_SPAN = 50
+# leakage after an edge is averaged over the last tenth of the window, because a
+# single sample of the supply current carries the ringing of trapezoidal integration
+QUIET_SHARE = 0.1
 
 
 def _instance(spec: CellSpec, nodes):
@@ -84,7 +87,7 @@ def arc_deck(spec: CellSpec, arc, corner, netlist, slews, loads):
                         f"meas tran transition trig v({out}) val={first:g} {out_dir}=1 targ v({out}) val={second:g} {out_dir}=1",
                         f"meas tran charge integ i(vpwr) from=0 to={stop:.6g}n",
                         f"meas tran before find i(vpwr) at={START_NS * 0.5:g}n",
-                        f"meas tran after find i(vpwr) at={stop - step:.6g}n",
+                        f"meas tran after avg i(vpwr) from={stop - QUIET_SHARE * (stop - START_NS):.6g}n to={stop:.6g}n",
                         f"meas tran final find v({out}) at={stop - step:.6g}n",
                         f"echo \"result {key}_delay $&delay\"",
                         f"echo \"result {key}_transition $&transition\"",

@@ -6,6 +6,9 @@ LIBRARY_PREFIX = "sky130_dc_sc_lv__"
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIMING_TYPES = ("combinational", "rising_edge")
+CONSTRAINT_TYPES = ("setup_falling", "hold_falling", "min_pulse_width")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 POWER_TABLES = (("rise_power", "rise_energy"), ("fall_power", "fall_energy"))
 
 # pg_pin groups in the order and with the attributes of the foundry libraries
@@ -45,16 +48,38 @@ def check_table(where, table, least=None):
     if not table.slews or not table.loads:
         raise ValueError(f"{where}: table has no index")
     for name, index in (("slew", table.slews), ("load", table.loads)):
-        check_finite(f"{where} {name} index", *index)
-        for first, second in zip(index, index[1:]):
-            if not first < second:
-                raise ValueError(f"{where}: {name} index {indices(index)} is not strictly increasing")
-        if index[0] < 0:
-            raise ValueError(f"{where}: {name} index starts at a negative value {index[0]}")
+        check_index(where, name, index)
     for row in table.values:
         check_finite(f"{where} values", *row)
         if least is not None and min(row) < least:
             raise ValueError(f"{where}: negative value {min(row)}")
+
+
+def check_index(where, name, index):
+    check_finite(f"{where} {name} index", *index)
+    for first, second in zip(index, index[1:]):
+        if not first < second:
+            raise ValueError(f"{where}: {name} index {indices(index)} is not strictly increasing")
+    if index[0] < 0:
+        raise ValueError(f"{where}: {name} index starts at a negative value {index[0]}")
+
+
+def check_constraint(where, constraint, clocks):
+    if constraint.related_pin not in clocks:
+        raise ValueError(f"{where}: related pin '{constraint.related_pin}' is not a clock input of the cell")
+    if constraint.timing_type not in CONSTRAINT_TYPES:
+        raise ValueError(f"{where}: timing type '{constraint.timing_type}' is not one of {', '.join(CONSTRAINT_TYPES)}")
+    found = [(name, getattr(constraint, name)) for name in CONSTRAINT_TABLES if getattr(constraint, name) is not None]
+    if not found:
+        raise ValueError(f"{where}: {constraint.timing_type} has no constraint table")
+    for name, table in found:
+        check_index(f"{where} {name}", "related slew", table.related_slews)
+        if table.constrained_slews:
+            check_index(f"{where} {name}", "constrained slew", table.constrained_slews)
+        for row in table.values:
+            check_finite(f"{where} {name} values", *row)
+            if constraint.timing_type == "min_pulse_width" and min(row) <= 0:
+                raise ValueError(f"{where} {name}: pulse width {min(row)} is not positive")
 
 
 def check_cell(cell):
@@ -66,6 +91,11 @@ def check_cell(cell):
         check_finite(f"{cell.name} leakage '{leakage.when}'", leakage.value)
 
     inputs = {pin.name for pin in pins if pin.direction == "input"}
+    clocks = {pin.name for pin in pins if pin.direction == "input" and pin.clock}
+    if cell.latch is not None:
+        for role, name in (("data_in", cell.latch.data_in), ("enable", cell.latch.enable)):
+            if name not in inputs:
+                raise ValueError(f"{cell.name}: latch {role} '{name}' is not an input of the cell")
     for pin in pins:
         where = f"{cell.name}/{pin.name}"
         check_finite(where, pin.rise_capacitance, pin.fall_capacitance, pin.max_capacitance, pin.max_transition)
@@ -74,7 +104,11 @@ def check_cell(cell):
         if pin.direction == "input":
             if pin.arcs:
                 raise ValueError(f"{where}: arcs on an input pin are not supported")
+            for constraint in pin.constraints:
+                check_constraint(f"{where} {constraint.timing_type}", constraint, clocks)
             continue
+        if pin.constraints:
+            raise ValueError(f"{where}: constraints on an output pin are not supported")
         if not pin.function:
             raise ValueError(f"{where}: output pin has no function")
         for arc in pin.arcs:
@@ -83,6 +117,10 @@ def check_cell(cell):
                 raise ValueError(f"{arc_where}: related pin is not an input of the cell")
             if arc.sense not in SENSES:
                 raise ValueError(f"{arc_where}: timing sense '{arc.sense}' is not one of {', '.join(SENSES)}")
+            if arc.timing_type not in TIMING_TYPES:
+                raise ValueError(f"{arc_where}: timing type '{arc.timing_type}' is not one of {', '.join(TIMING_TYPES)}")
+            if arc.timing_type != "combinational" and arc.related_pin not in clocks:
+                raise ValueError(f"{arc_where}: a {arc.timing_type} arc needs a clock input as its related pin")
             for name in TIMING_TABLES:
                 check_table(f"{arc_where} {name}", getattr(arc, name), least=0.0)
             for _, name in POWER_TABLES:
@@ -99,6 +137,24 @@ def tables(cells):
 
 def table_key(table):
     return indices(table.slews), indices(table.loads)
+
+
+def constraint_key(table):
+    return indices(table.related_slews), indices(table.constrained_slews)
+
+
+def constraint_templates(cells):
+    found = {}
+    for cell in cells:
+        for pin in signal_pins(cell):
+            for constraint in pin.constraints:
+                for name in CONSTRAINT_TABLES:
+                    table = getattr(constraint, name)
+                    if table is None or constraint_key(table) in found:
+                        continue
+                    shape = [len(table.related_slews)] + ([len(table.constrained_slews)] if table.constrained_slews else [])
+                    found[constraint_key(table)] = "_".join(["constraint", str(len(found) + 1), *map(str, shape)])
+    return found
 
 
 def templates(cells):
@@ -143,11 +199,18 @@ class Writer:
         self.line(f'index_2("{key[1]}");')
         self.close()
 
-    def table(self, name, template, table):
-        self.open(f'{name} ("{template}")')
-        self.line(f'index_1("{indices(table.slews)}");')
-        self.line(f'index_2("{indices(table.loads)}");')
-        rows = [f'"{indices(row)}"' for row in table.values]
+    def constraint_template(self, name, key):
+        self.open(f'lu_table_template ("{name}")')
+        self.string("variable_1", "related_pin_transition")
+        if key[1]:
+            self.string("variable_2", "constrained_pin_transition")
+        self.line(f'index_1("{key[0]}");')
+        if key[1]:
+            self.line(f'index_2("{key[1]}");')
+        self.close()
+
+    def values(self, table_values):
+        rows = [f'"{indices(row)}"' for row in table_values]
         if len(rows) == 1:
             self.line(f"values({rows[0]});")
         else:
@@ -157,6 +220,20 @@ class Writer:
                 self.line(f"{row}, \\")
             self.line(f"{rows[-1]});")
             self.depth -= 1
+
+    def constraint_table(self, name, template, table):
+        self.open(f'{name} ("{template}")')
+        self.line(f'index_1("{indices(table.related_slews)}");')
+        if table.constrained_slews:
+            self.line(f'index_2("{indices(table.constrained_slews)}");')
+        self.values(table.values)
+        self.close()
+
+    def table(self, name, template, table):
+        self.open(f'{name} ("{template}")')
+        self.line(f'index_1("{indices(table.slews)}");')
+        self.line(f'index_2("{indices(table.loads)}");')
+        self.values(table.values)
         self.close()
 
 
@@ -197,10 +274,12 @@ def header(out, corner, default_max_transition):
         out.line(f'voltage_map ("{supply}", {number(levels[supply])});')
 
 
-def write_pin(out, pin, delay, power):
+def write_pin(out, pin, delay, power, constraint):
     out.open(f'pin ("{pin.name}")')
     out.string("direction", pin.direction)
     if pin.direction == "input":
+        if pin.clock:
+            out.string("clock", "true")
         out.attribute("capacitance", number(pin.capacitance))
         out.attribute("rise_capacitance", number(pin.rise_capacitance))
         out.attribute("fall_capacitance", number(pin.fall_capacitance))
@@ -208,6 +287,15 @@ def write_pin(out, pin, delay, power):
             out.attribute("max_transition", number(pin.max_transition))
         out.string("related_power_pin", "VPWR")
         out.string("related_ground_pin", "VGND")
+        for item in pin.constraints:
+            out.open("timing ()")
+            out.string("related_pin", item.related_pin)
+            out.string("timing_type", item.timing_type)
+            for name in CONSTRAINT_TABLES:
+                table = getattr(item, name)
+                if table is not None:
+                    out.constraint_table(name, constraint[constraint_key(table)], table)
+            out.close()
         out.close()
         return
 
@@ -244,7 +332,7 @@ def write_pin(out, pin, delay, power):
     out.close()
 
 
-def write_cell(out, cell, delay, power):
+def write_cell(out, cell, delay, power, constraint):
     out.line("")
     out.open(f'cell ("{cell.name}")')
     out.attribute("area", number(cell.area))
@@ -265,8 +353,14 @@ def write_cell(out, cell, delay, power):
         out.string("voltage_name", supply)
         out.close()
 
+    if cell.latch is not None:
+        out.open(f'latch ("{cell.latch.state}", "{cell.latch.state_complement}")')
+        out.string("data_in", cell.latch.data_in)
+        out.string("enable", cell.latch.enable)
+        out.close()
+
     for pin in signal_pins(cell):
-        write_pin(out, pin, delay, power)
+        write_pin(out, pin, delay, power, constraint)
     out.close()
 
 
@@ -289,6 +383,7 @@ def library_text(corner, cells, command):
     if not slews:
         raise ValueError("no timing table, so default_max_transition is undefined")
     delay, power = templates(cells)
+    constraint = constraint_templates(cells)
 
     out = Writer()
     out.line(f"/* generated by {command}; do not edit */")
@@ -299,8 +394,10 @@ def library_text(corner, cells, command):
         out.template("lu_table_template", name, "input_net_transition", key)
     for key, name in power.items():
         out.template("power_lut_template", name, "input_transition_time", key)
+    for key, name in constraint.items():
+        out.constraint_template(name, key)
     for cell in cells:
-        write_cell(out, cell, delay, power)
+        write_cell(out, cell, delay, power, constraint)
     out.close()
     return "\n".join(out.lines) + "\n"
 

@@ -23,6 +23,40 @@ class Table:
 
 
 @dataclass
+class ConstraintTable:
+    """Constraint in ns by related pin slew (rows) and constrained pin slew (columns); with no
+    constrained slews, one row over the related slews."""
+    related_slews: list[float]
+    constrained_slews: list[float]
+    values: list[list[float]]
+
+    def __post_init__(self):
+        if self.constrained_slews:
+            shape = len(self.values) == len(self.related_slews) and all(len(row) == len(self.constrained_slews) for row in self.values)
+        else:
+            shape = len(self.values) == 1 and len(self.values[0]) == len(self.related_slews)
+        if not shape:
+            raise ValueError(f"constraint table of {[len(row) for row in self.values]} values does not match "
+                             f"{len(self.related_slews)} related by {len(self.constrained_slews)} constrained slews")
+
+
+@dataclass
+class Constraint:
+    related_pin: str
+    timing_type: str
+    rise_constraint: ConstraintTable | None = None
+    fall_constraint: ConstraintTable | None = None
+
+
+@dataclass
+class Latch:
+    data_in: str
+    enable: str
+    state: str = "IQ"
+    state_complement: str = "IQ_N"
+
+
+@dataclass
 class Arc:
     related_pin: str
     sense: str
@@ -46,6 +80,8 @@ class Pin:
     max_capacitance: float = 0.0
     max_transition: float = 0.0
     arcs: list[Arc] = field(default_factory=list)
+    clock: bool = False
+    constraints: list[Constraint] = field(default_factory=list)
 
     @property
     def capacitance(self):
@@ -65,6 +101,7 @@ class Cell:
     pins: list[Pin]
     leakage: list[Leakage] = field(default_factory=list)
     footprint: str = ""
+    latch: Latch | None = None
 
     @property
     def cell_leakage_power(self):

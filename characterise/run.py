@@ -9,15 +9,19 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from characterise import balance, decks, grid, ngspice, tables
+from characterise import balance, bisect, decks, grid, ngspice, sequential, tables
 from characterise.cells import CELLS, when
-from characterise.model import Arc, Cell, Corner, Leakage, Pin
+from characterise.model import Arc, Cell, Constraint, ConstraintTable, Corner, Latch, Leakage, Pin
 
 CORNERS = [Corner("tt_025C_0v50", "tt", 0.5, 25.0), Corner("ss_025C_0v50", "ss", 0.5, 25.0)]
 CAPACITANCE_SLEW_NS = 10.0
 VERILOG_POINT = (2, 2)
+VERILOG_CONSTRAINT_POINT = (sequential.MIDDLE, sequential.MIDDLE)
+CONSTRAINT_KINDS = ("setup", "hold", "width")
 BUILD = Path("build")
 COMMAND = "make liberty (python -m characterise)"
+# cells with no logic, which get a Verilog model of their supply ports and no Liberty entry
+TAPS = {"sky130_dc_sc_lv__tapvpwrvgnd_1": ["VGND", "VPWR"]}
 
 _folder = None
 
@@ -27,27 +31,56 @@ def _start_worker(queue, root):
     _folder = Path(root) / f"worker{queue.get()}"
 
 
+def netlist_path(cell):
+    return BUILD / "extracted" / f"{cell}.spice"
+
+
+def deck(kind, spec, corner, netlist, arc_index=None):
+    """Deck and expected result names of one job."""
+    if kind == "arc":
+        arc = spec.arcs[arc_index]
+        if arc.timing_type == "combinational":
+            return decks.arc_deck(spec, arc, corner, netlist, grid.slews(), grid.loads())
+        return sequential.clock_arc_deck(spec, arc, corner, netlist, grid.slews(), grid.loads())
+    if kind == "pins":
+        builder = decks.pin_deck if spec.latch is None else sequential.pin_deck
+        return builder(spec, corner, netlist, CAPACITANCE_SLEW_NS, grid.loads()[0])
+    if kind == "width":
+        return sequential.width_deck(spec, corner, netlist)
+    if kind in CONSTRAINT_KINDS:
+        return getattr(sequential, f"{kind}_deck")(spec, corner, netlist, sequential.CONSTRAINT_LOADS_PF[arc_index])
+    raise ValueError(f"{spec.name}: unknown job {kind}")
+
+
 def _job(job):
     kind, cell, corner, arc_index = job
     spec = CELLS[cell]
-    netlist = BUILD / "extracted" / f"{cell}.spice"
+    netlist = netlist_path(cell)
     if not netlist.is_file():
         raise FileNotFoundError(f"{netlist}: no extracted netlist; run signoff extract first")
-    if kind == "arc":
-        arc = spec.arcs[arc_index]
-        deck, expected = decks.arc_deck(spec, arc, corner, netlist, grid.slews(), grid.loads())
-        name = f"{cell}.{corner.name}.arc{arc_index}"
-    else:
-        deck, expected = decks.pin_deck(spec, corner, netlist, CAPACITANCE_SLEW_NS, grid.loads()[0])
-        name = f"{cell}.{corner.name}.pins"
-    values, seconds = ngspice.run(deck, _folder, name, expected)
-    transients = len(re.findall(r"^tran ", deck, re.M))
-    return job, values, seconds, transients
+    text, expected = deck(kind, spec, corner, netlist, arc_index)
+    name = f"{cell}.{corner.name}.{kind}" + ("" if arc_index is None else str(arc_index))
+    values, seconds = ngspice.run(text, _folder, name, expected)
+
+    # a bisection deck counts the transients it ran; other decks run each of theirs once
+    transients = values.pop("transients", None)
+    if transients is None:
+        transients = len(re.findall(r"^tran ", text, re.M))
+    return job, values, seconds, int(transients)
+
+
+def _window(spec, arc_spec, process, slew, load):
+    """Start of the measured edge, end of the transient and start of the supply integral, in ns."""
+    if arc_spec.timing_type == "combinational":
+        stop, _ = decks.timing_window(spec, process, slew, load)
+        return decks.START_NS, stop, 0.0
+    start, stop, _ = sequential.edge_window(spec, process, slew, load)
+    return start, stop, start
 
 
 def _arc(spec, arc_spec, corner, values):
     slews, loads = grid.slews(), grid.loads()
-    rises = {"r": arc_spec.sense == "positive_unate", "f": arc_spec.sense == "negative_unate"}
+    rises = arc_spec.output_rises()
     built = {}
     for edge in "rf":
         per_state = []
@@ -56,8 +89,8 @@ def _arc(spec, arc_spec, corner, values):
             for i, slew in enumerate(slews):
                 row = []
                 for j, load in enumerate(loads):
-                    stop, _ = decks.timing_window(spec, corner.process, slew, load)
-                    row.append(tables.point(values, f"s{s}_{edge}_{i}_{j}", corner.vdd, rises[edge], load, decks.START_NS, stop))
+                    start, stop, origin = _window(spec, arc_spec, corner.process, slew, load)
+                    row.append(tables.point(values, f"s{s}_{edge}_{i}_{j}", corner.vdd, rises[edge], load, start, stop, origin))
                 rows.append(row)
             per_state.append(rows)
         rows = [[per_state[tables.slowest(per_state, i, j)][i][j] for j in range(len(loads))] for i in range(len(slews))]
@@ -66,6 +99,7 @@ def _arc(spec, arc_spec, corner, values):
         related_pin=arc_spec.related_pin,
         sense=arc_spec.sense,
         when=arc_spec.when,
+        timing_type=arc_spec.timing_type,
         cell_rise=tables.table(slews, loads, built["rise"], "delay"),
         cell_fall=tables.table(slews, loads, built["fall"], "delay"),
         rise_transition=tables.table(slews, loads, built["rise"], "transition"),
@@ -83,6 +117,36 @@ def area(cell):
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
+def constraint_table(per_load, kind, edge):
+    """Constraint in ns by related (rows) and constrained (columns) slew, the greater over the bisected loads.
+
+    The push-out that ends a passing setup depends on the load on the output, in either direction,
+    so the table holds for every load only as the greater of the smallest and the largest.
+    """
+    slews = sequential.CONSTRAINT_SLEWS
+    if not per_load:
+        raise ValueError(f"no {kind} bisection to build a table from")
+    rows = [[max(bisect.outcome(values, f"{kind}_{edge}_{i}_{j}") for values in per_load) * 1e9 for j in range(len(slews))]
+            for i in range(len(slews))]
+    return ConstraintTable(list(slews), list(slews), rows)
+
+
+def width_table(values):
+    """Least high pulse of the enable over the related slews, the greater of writing a 1 and a 0."""
+    slews = sequential.CONSTRAINT_SLEWS
+    row = [max(bisect.outcome(values, f"width_r_{i}"), bisect.outcome(values, f"width_f_{i}")) * 1e9 for i in range(len(slews))]
+    return ConstraintTable(list(slews), [], [row])
+
+
+def stored_levels(values, spec, vdd):
+    """Each leakage state must end with the output at its stored level, within 10% of the supply."""
+    output = next(iter(spec.outputs))
+    for k, state in enumerate(spec.leakage_states()):
+        level = values[f"leak_{k}_q"]
+        if abs(level - vdd * state[output]) > sequential.RAIL_SHARE * vdd:
+            raise ValueError(f"{spec.name} state {when(state)}: output ends at {level:.4g} V, so the stored value was lost")
+
+
 def assemble(cell, corner, results):
     spec = CELLS[cell]
     pins_values = results[("pins", cell, corner.name, None)]
@@ -93,6 +157,23 @@ def assemble(cell, corner, results):
         if rise <= 0 or fall <= 0:
             raise ValueError(f"{cell} {pin}: pin capacitance {rise:.4g} or {fall:.4g} pF is not positive")
         pins.append(Pin(pin, "input", rise_capacitance=rise, fall_capacitance=fall, max_transition=grid.slews()[-1]))
+    latch = None
+    if spec.latch is not None:
+        latch = Latch(spec.latch.data, spec.latch.enable, spec.latch.state, spec.latch.state_complement)
+        stored_levels(pins_values, spec, corner.vdd)
+        loads = range(len(sequential.CONSTRAINT_LOADS_PF))
+        setup = [results[("setup", cell, corner.name, k)] for k in loads]
+        hold = [results[("hold", cell, corner.name, k)] for k in loads]
+        for pin in pins:
+            if pin.name == spec.latch.data:
+                pin.constraints = [
+                    Constraint(spec.latch.enable, "setup_falling", constraint_table(setup, "setup", "r"), constraint_table(setup, "setup", "f")),
+                    Constraint(spec.latch.enable, "hold_falling", constraint_table(hold, "hold", "r"), constraint_table(hold, "hold", "f")),
+                ]
+            if pin.name == spec.latch.enable:
+                pin.clock = True
+                pin.constraints = [Constraint(spec.latch.enable, "min_pulse_width",
+                                              width_table(results[("width", cell, corner.name, None)]))]
     for out, function in spec.outputs.items():
         arcs = [_arc(spec, arc, corner, results[("arc", cell, corner.name, k)])
                 for k, arc in enumerate(spec.arcs) if arc.pin == out]
@@ -100,12 +181,12 @@ def assemble(cell, corner, results):
                         max_transition=max(max(max(row) for row in arc.rise_transition.values + arc.fall_transition.values) for arc in arcs),
                         arcs=arcs))
     leakage = []
-    for k, state in enumerate(spec.states()):
+    for k, state in enumerate(spec.leakage_states()):
         power = pins_values[f"leak_{k}"] * 1e9
         if power <= 0:
             raise ValueError(f"{cell} state {when(state)}: leakage {power:.4g} nW is not positive")
         leakage.append(Leakage(when(state), power))
-    return Cell(cell, area(cell), pins, leakage, footprint=spec.footprint)
+    return Cell(cell, area(cell), pins, leakage, footprint=spec.footprint, latch=latch)
 
 
 def schedule(seconds, workers):
@@ -116,12 +197,24 @@ def schedule(seconds, workers):
     return max(loads)
 
 
+def jobs_of(cell):
+    """Kinds of job of one cell at one corner: pins, each arc, and for a latch each kind of constraint."""
+    spec = CELLS[cell]
+    found = [("pins", None)] + [("arc", k) for k in range(len(spec.arcs))]
+    if spec.latch is not None:
+        found += [(kind, k) for kind in ("setup", "hold") for k in range(len(sequential.CONSTRAINT_LOADS_PF))]
+        found.append(("width", None))
+    return found
+
+
 def characterise(cells, jobs_count):
+    missing = [str(netlist_path(cell)) for cell in cells if not netlist_path(cell).is_file()]
+    if missing:
+        raise FileNotFoundError(f"no extracted netlist {', '.join(missing)}; run signoff extract first")
     jobs = []
     for cell in cells:
         for corner in CORNERS:
-            jobs.append(("pins", cell, corner, None))
-            jobs += [("arc", cell, corner, k) for k in range(len(CELLS[cell].arcs))]
+            jobs += [(kind, cell, corner, index) for kind, index in jobs_of(cell)]
     root = BUILD / "characterise"
     queue = multiprocessing.Queue()
     for k in range(jobs_count):
@@ -136,10 +229,9 @@ def characterise(cells, jobs_count):
             table = kind if arc is None else f"{kind}{arc}"
             print(f"characterise: {cell} {corner.name} {table}: {count} transients, {seconds:.1f} CPU s")
     wall = time.monotonic() - start
-    library = {corner.name: [assemble(cell, corner, results) for cell in cells] for corner in CORNERS}
     print(f"characterise: {len(jobs)} model loads, {transients} transients, {sum(cpu):.1f} CPU s, "
           f"{wall:.1f} s on {jobs_count} workers; projected {schedule(cpu, 2):.1f} s on two cores")
-    return library
+    return {corner.name: [assemble(cell, corner, results) for cell in cells] for corner in CORNERS}
 
 
 def main(argv=None):
@@ -172,5 +264,7 @@ def main(argv=None):
     for cell in args.cells:
         path = args.out / "verilog" / f"{cell}.v"
         path.parent.mkdir(parents=True, exist_ok=True)
-        verilog.write_verilog(cell, typical, VERILOG_POINT, path, COMMAND, CELLS[cell].ports)
+        verilog.write_verilog(cell, typical, VERILOG_POINT, path, COMMAND, CELLS[cell].ports, VERILOG_CONSTRAINT_POINT)
+    for cell, ports in TAPS.items():
+        (args.out / "verilog" / f"{cell}.v").write_text(verilog.tap_text(cell, ports, COMMAND))
     return 1 if problems else 0

@@ -15,8 +15,8 @@ def slowest(per_state, i, j):
     return max(range(len(delays)), key=lambda k: (delays[k], -k))
 
 
-def point(values, key, vdd, output_rises, load_pf, start_ns, stop_ns):
-    """Delay and transition in ns and internal energy in pJ of one transient."""
+def point(values, key, vdd, output_rises, load_pf, start_ns, stop_ns, from_ns=0.0):
+    """Delay and transition in ns and internal energy in pJ of one transient whose supply charge is integrated from from_ns."""
     figures = {name: values[f"{key}_{name}"] for name in FIGURES}
     rail = vdd if output_rises else 0.0
     if abs(figures["final"] - rail) > SETTLED * vdd:
@@ -24,7 +24,7 @@ def point(values, key, vdd, output_rises, load_pf, start_ns, stop_ns):
     if figures["delay"] <= 0 or figures["transition"] <= 0:
         raise ValueError(f"{key}: delay {figures['delay']:.4g} s or transition {figures['transition']:.4g} s is not positive")
     supplied = -figures["charge"]
-    leaked = -figures["before"] * start_ns * 1e-9 - figures["after"] * (stop_ns - start_ns) * 1e-9
+    leaked = -figures["before"] * (start_ns - from_ns) * 1e-9 - figures["after"] * (stop_ns - start_ns) * 1e-9
     energy = vdd * (supplied - leaked)
     if output_rises:
         energy -= load_pf * 1e-12 * vdd * vdd

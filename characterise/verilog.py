@@ -233,8 +233,82 @@ def delay(value, where):
     return f"{value:.{digits}f}"
 
 
-def verilog_text(cell, liberty_path, point, command, ports):
-    """Behavioural model of a Liberty cell, with the delays of table point (slew index, load index)."""
+def limit(value):
+    """A timing check limit as the shortest text that reads back as the Liberty entry."""
+    return repr(float(value))
+
+
+def constraint_entry(group, name, where, point):
+    """One entry of a constraint table: (related, constrained) for two indices, (related,) for one."""
+    tables = group.find(name)
+    if len(tables) != 1:
+        raise ValueError(f"{where}: expected one {name} table, found {len(tables)}")
+    found = tables[0].attributes
+    try:
+        related = [float(value) for value in found["index_1"][0].split(",")]
+        constrained = [float(value) for value in found["index_2"][0].split(",")] if "index_2" in found else []
+        values = [[float(value) for value in row.split(",")] for row in found["values"]]
+    except (KeyError, IndexError, ValueError) as error:
+        raise ValueError(f"{where} {name}: unreadable table ({error})") from None
+    if constrained:
+        shape = len(values) == len(related) and all(len(row) == len(constrained) for row in values)
+    else:
+        shape = len(values) == 1 and len(values[0]) == len(related)
+    if not shape:
+        raise ValueError(f"{where} {name}: values do not match {len(related)} by {len(constrained)} slews")
+    i, j = point
+    if not 0 <= i < len(related) or (constrained and not 0 <= j < len(constrained)):
+        raise ValueError(f"{where} {name}: point {tuple(point)} is outside the {len(related)} by {len(constrained)} table")
+    if constrained:
+        return values[i][j], f"related slew {related[i]:.6g} ns, constrained slew {constrained[j]:.6g} ns"
+    return values[0][i], f"related slew {related[i]:.6g} ns"
+
+
+EDGES = {"rising": "posedge", "falling": "negedge"}
+
+
+def timing_checks(cell, pins, inputs, constraint_point):
+    """$setup, $hold and $width lines from the constraint groups of the input pins, each limit the
+    greater of the rise and fall constraints at the point; returns the lines and the points' slews."""
+    checks = []
+    corners = []
+    for pin in inputs:
+        for group in pins[pin].find("timing"):
+            kind = group.attributes.get("timing_type", "combinational")
+            related = group.attributes.get("related_pin")
+            where = f"{cell}/{pin} {kind}"
+            if kind == "combinational":
+                raise ValueError(f"{where}: a combinational timing group on an input pin is not supported")
+            if related not in inputs:
+                raise ValueError(f"{where}: related pin '{related}' is not an input")
+            names = [name for name in ("rise_constraint", "fall_constraint") if group.find(name)]
+            if not names:
+                raise ValueError(f"{where}: no rise_constraint or fall_constraint table")
+            entries = {name: constraint_entry(group, name, where, constraint_point) for name in names}
+            for _, corner in entries.values():
+                corner = f"pulse width at {corner}" if kind == "min_pulse_width" else corner
+                if corner not in corners:
+                    corners.append(corner)
+            check, _, edge = kind.rpartition("_")
+            if kind == "min_pulse_width":
+                for name, (value, _) in entries.items():
+                    if value <= 0:
+                        raise ValueError(f"{where} {name}: pulse width {value} is not positive")
+                    checks.append(f"$width({'posedge' if name == 'rise_constraint' else 'negedge'} {pin}, {limit(value)});")
+            elif check in ("setup", "hold") and edge in EDGES:
+                value = max(value for value, _ in entries.values())
+                if check == "setup":
+                    checks.append(f"$setup({pin}, {EDGES[edge]} {related}, {limit(value)});")
+                else:
+                    checks.append(f"$hold({EDGES[edge]} {related}, {pin}, {limit(value)});")
+            else:
+                raise ValueError(f"{where}: timing type {kind} is not supported")
+    return checks, corners
+
+
+def verilog_text(cell, liberty_path, point, command, ports, constraint_point=(1, 1)):
+    """Behavioural model of a Liberty cell, with the delays of table point (slew index, load index)
+    and the timing check limits of constraint table point (related index, constrained index)."""
     library = read_liberty(liberty_path)
     library_name = library.arguments[0]
     found = library.find("cell", cell)
@@ -251,6 +325,21 @@ def verilog_text(cell, liberty_path, point, command, ports):
     if sorted(ports) != sorted(list(pins) + list(SUPPLIES)):
         raise ValueError(f"{cell}: ports {', '.join(ports)} do not match the Liberty pins and supplies {', '.join(sorted(list(pins) + list(SUPPLIES)))}")
 
+    latches = found[0].find("latch")
+    if len(latches) > 1:
+        raise ValueError(f"{cell}: more than one latch group")
+    latch = None
+    if latches:
+        group = latches[0]
+        if len(group.arguments) != 2:
+            raise ValueError(f"{cell}: latch group needs a state and its complement, not {group.arguments}")
+        latch = {"state": group.arguments[0], "complement": group.arguments[1],
+                 "data": group.attributes.get("data_in"), "enable": group.attributes.get("enable")}
+        for role in ("data", "enable"):
+            if latch[role] not in inputs:
+                raise ValueError(f"{cell}: latch {role} '{latch[role]}' is not an input")
+    names = inputs + ([latch["state"], latch["complement"]] if latch else [])
+
     slew_index, load_index = point
     assigns = []
     paths = []
@@ -261,7 +350,7 @@ def verilog_text(cell, liberty_path, point, command, ports):
         function = group.attributes.get("function")
         if not function:
             raise ValueError(f"{where}: output pin has no function")
-        assigns.append((output, expression(function, inputs, where)))
+        assigns.append((output, expression(function, names, where)))
 
         arcs = group.find("timing")
         if not arcs:
@@ -272,7 +361,11 @@ def verilog_text(cell, liberty_path, point, command, ports):
                 raise ValueError(f"{where}: timing arc from '{related}', which is not an input")
             arc_where = f"{where} from {related}"
             kind = arc.attributes.get("timing_type", "combinational")
-            if kind != "combinational":
+            if kind == "combinational":
+                head = f"({related} => {output})"
+            elif kind == "rising_edge" and latch is not None:
+                head = f"(posedge {related} => ({output} +: {latch['data']}))"
+            else:
                 raise ValueError(f"{arc_where}: timing type {kind} is not supported")
 
             delays = []
@@ -287,14 +380,20 @@ def verilog_text(cell, liberty_path, point, command, ports):
 
             condition = arc.attributes.get("when")
             prefix = f"if ({expression(condition, inputs, arc_where)}) " if condition else ""
-            head = f"{prefix}({related} => {output})"
+            head = prefix + head
             if any(path.startswith(head + " =") for path in paths):
                 raise ValueError(f"{arc_where}: a second arc gives the same specify path {head}")
             paths.append(f"{head} = ({delays[0]}, {delays[1]});")
+    checks, check_corners = timing_checks(cell, pins, inputs, constraint_point)
 
     lines = [
         f"// generated by {command}; do not edit",
         f"// delays of {library_name} at table point {tuple(point)}: {'; '.join(corners)}",
+    ]
+    if checks:
+        lines.append(f"// timing check limits of {library_name} at constraint table point {tuple(constraint_point)}: "
+                     f"{'; '.join(check_corners)}; setup and hold are the greater of the rise and fall constraints")
+    lines += [
         "`timescale 1ns / 1ps",
         "",
         f"module {cell} ({', '.join(ports)});",
@@ -302,17 +401,48 @@ def verilog_text(cell, liberty_path, point, command, ports):
     for port in ports:
         lines.append(f"  {'output' if port in outputs else 'input'} {port};")
     lines.append("")
+    powered = "VPWR == 1'b1 && VGND == 1'b0"
+    if latch:
+        state = latch["state"]
+        lines += [
+            f"  reg {state};",
+            "",
+            "  // an enable that is neither high nor low makes the state unknown unless D already equals it",
+            "  always @*",
+            f"    if (!({powered}))",
+            f"      {state} = 1'bx;",
+            f"    else if ({latch['enable']} == 1'b1)",
+            f"      {state} = {latch['data']};",
+            f"    else if ({latch['enable']} !== 1'b0 && {state} !== {latch['data']})",
+            f"      {state} = 1'bx;",
+            "",
+        ]
+        if any(latch["complement"] in re.findall(r"\w+", function) for _, function in assigns):
+            lines += [f"  wire {latch['complement']} = ~{state};", ""]
     for output, function in assigns:
-        lines.append(f"  assign {output} = (VPWR == 1'b1 && VGND == 1'b0) ? {function} : 1'bx;")
+        lines.append(f"  assign {output} = ({powered}) ? {function} : 1'bx;")
     lines += ["", "  specify"]
     lines += [f"    {path}" for path in paths]
+    lines += [f"    {check}" for check in checks]
     lines += ["  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
 
 
-def write_verilog(cell, liberty_path, point, path, command, ports):
-    text = verilog_text(cell, liberty_path, point, command, ports)
+def write_verilog(cell, liberty_path, point, path, command, ports, constraint_point=(1, 1)):
+    text = verilog_text(cell, liberty_path, point, command, ports, constraint_point)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return text
+
+
+def tap_text(cell, ports, command):
+    """Model of a cell with supply ports only, such as the tap cell: it has no function and no timing."""
+    unknown = [port for port in ports if port not in SUPPLIES]
+    if unknown or not ports:
+        raise ValueError(f"{cell}: a tap model takes supply ports only, not {', '.join(unknown) or 'none'}")
+    lines = [f"// generated by {command}; do not edit", "`timescale 1ns / 1ps", "",
+             f"module {cell} ({', '.join(ports)});"]
+    lines += [f"  input {port};" for port in ports]
+    lines += ["endmodule", ""]
+    return "\n".join(lines)

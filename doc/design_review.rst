@@ -30,9 +30,10 @@ test or run belongs to a later part is marked as not run yet.
        three by three, bisection stopped within 2%, time step scaled to the
        expected delay.
      - ``make liberty`` output in CI, with model loads, transients, CPU
-       seconds and a two-core projection. Run for inv_1 at both corners: 4
-       model loads, 200 transients, 38.8 CPU s, projected to 19.5 s on two
-       cores. Constraint tables belong to the latch and are not run yet.
+       seconds and a two-core projection. The run that made the committed
+       Liberty of inv_1 and dlxtp_1 at both corners: 20 model loads, 2463
+       transients (1851 of them in the latch's bisections), 764.5 CPU s, projected to
+       383 s on two cores.
    * - R2
      - An input inverter, a clocked inverter and an output inverter make
        three inversions, so the latch gives Q = !D and a flop of two such
@@ -41,8 +42,9 @@ test or run belongs to a later part is marked as not run yet.
      - Latch of a clocked inverter to X and an inverter to Q. Flop with no
        inversion between its clocked stages. The parity rule is stated in
        the library manual, section Sequential cells.
-     - ``signoff`` logic on dlxtp_1 and dfxtp_1 at both corners, and the
-       overlap rows. Part of the latch and the flops, not run yet.
+     - ``signoff`` logic on dlxtp_1 at both corners, in the sign-off run of
+       the commit that adds the latch. dfxtp_1 and the overlap rows belong
+       to the flops and are not run yet.
    * - R3
      - A flop with a transmission-gate slave held Q at ramps of 0.25, 1.25
        and 6.25 us at tt and ss, so that planted fault cannot fail its row.
@@ -156,11 +158,15 @@ against the specification.
        the 1 was lost. A keeper fed from an inverter on X kept the 1 from
        0.6 us on at both 2 fF and 50 fF. With 2 fF the planned latch needed
        0.45 us, so its setup time depends on the load on Q.
-     - The latch and flops are not built yet. Their description in the
-       library manual (section Sequential cells) now feeds every keeper from
-       an inverter on its storage node and drives Q from a separate
-       inverter. A bench of the loaded write is on the pending list. The
-       change had its own review, in the table below.
+     - The latch dlxtp_1 is built with its keeper fed from XB and Q driven
+       by a separate inverter, and the flops' description in the library
+       manual (section Sequential cells) does the same. The project's own
+       row latch_loaded_write runs two latches side by side with 50 fF and
+       0.5 fF on Q, GATE falling 0.6 to 2.0 us after D, and counts the
+       writes that only the light one keeps. ``signoff sim`` gave 0 at tt
+       and ss on the extracted dlxtp_1, and 5 at ss on a copy of the deck
+       with the planned latch as a subcircuit. The change had its own
+       review, in the table below.
    * - S2
      - Abutment checks of cell pairs miss a spacing fault across a narrow
        cell. A logic cell, a fill without nwell and a logic cell leave their
@@ -214,9 +220,13 @@ overlap bench was run only at ss, 0.5 V and 5 us ramps.
        hides a fixed internal delay behind a long clock-to-Q.
      - wrong result
      - Characterise constraints at the smallest load only, and keep one
-       check at 50 fF that fails if setup grows with load.
-     - The characterisation rule in the library manual. Sequential
-       characterisation is not built yet.
+       check at 50 fF that fails if setup grows with load. That check fired
+       on the drawn latch: its setup grew from 486.9 to 550.4 ns at ss with D
+       rising (schematic netlist, 44.72 ns slews). Setup and hold are now
+       bisected at both 0.5 fF and 50 fF and the greater is written.
+     - The constraint tables of dlxtp_1 in the committed Liberty, from
+       ``make liberty``, and the sign-off arcs check of its setup, hold and
+       pulse width at both corners.
    * - K3
      - An enable flop whose hold input is X1 keeps a DE pulse given while
        CLK is low (tt, 0.5 V), so Q takes a value it should not.

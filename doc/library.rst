@@ -9,7 +9,7 @@ the tap cell, so logic cells hold no tap (a separate-tap policy). Cells are
 named as in the kit, ``sky130_dc_sc_lv__<function>_<drive>``, and use the kit's
 pin names (A, Y, VPWR, VGND, VPB, VNB and so on).
 
-At this stage inv_1 and the tap cell are drawn, and inv_1 is characterised at tt and ss.
+At this stage inv_1, the latch dlxtp_1 and the tap cell are drawn.
 
 All dimensions in this manual are in micrometres.
 
@@ -286,6 +286,12 @@ Cells
      - 0.42
      - 0.67
      - CORE
+   * - sky130_dc_sc_lv__dlxtp_1
+     - 12
+     - 5.76 by 3.33
+     - 0.42
+     - 0.67
+     - CORE
    * - sky130_dc_sc_lv__tapvpwrvgnd_1
      - 1
      - 0.48 by 3.33
@@ -301,8 +307,41 @@ template implants are kept only as strips at the rails, nsdm from y -0.19 to
 0.19 at VGND and psdm from y 3.14 to 3.52 at VPWR, so that the implants of
 abutting cells still merge. The tap cell has no lvtn.
 
-The rest of the first release (dlxtp_1, dfxtp_1, schmittinv_1, inv_2, buf_2,
-conb_1, fill_1, fill_2, dfrtp_1 and edfxtp_1) is not drawn yet and stands in
+The latch dlxtp_1 takes 12 sites, against 16 for the latch of sky130hs. Its 14
+devices lie in two diffusion strips per row: the input clocked inverter, the
+keeper clocked inverter and the keeper feed inverter in one, the output and
+gate inverters in the other. Both clocked inverters have their clock devices
+at the rail and their data devices at X, which frees the columns beside X for
+its li1. When D moves while GATE is low, the data device shares the charge of
+the floating inner node with X, and the keeper restores X (bench latch_hold).
+GATE, its complement and X are carried by internal met1 lines on tracks T3,
+T4 and T5, so the router reaches each pin on tracks T1, T2, T6 and T7. Its
+poly contacts lie in three rows, at y 1.085, 1.525 to 1.54 and 1.97, inside
+one npc band from 0.90 to 2.20 that runs edge to edge. The upper row keeps
+0.235 from the pfet diffusion, which Magic derives from licon.9 and psdm.5a.
+
+.. list-table:: Pins of dlxtp_1
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Column
+     - Tracks
+   * - D
+     - input
+     - C2
+     - T1 to T7
+   * - GATE
+     - input
+     - C4
+     - T1 to T7
+   * - Q
+     - output
+     - C8
+     - T1 to T7
+
+The rest of the first release (dfxtp_1, schmittinv_1, inv_2, buf_2, conb_1,
+fill_1, fill_2, dfrtp_1 and edfxtp_1) is not drawn yet and stands in
 the pending list, signoff/pending.
 
 
@@ -350,10 +389,12 @@ inverter a NOR2 of X2 and the internal complement of RESET_B. Single forcing
 transistors on X1 and X2 lost the fight with the X1 keeper at ss and 0.4 V,
 and Q returned to 1 on release with no clock edge.
 
-Setup, hold and pulse width are characterised at the smallest load. The
-push-out criterion hides a fixed internal delay behind a long output delay,
-so a large load gives smaller constraints. One check at 50 fF on Q must fail
-if setup grows with load.
+Setup and hold are characterised with the smallest and with the largest load
+on Q, and the greater is written. The push-out criterion makes a constraint
+depend on the load in either direction: the plan's review found a flop whose
+setup shrank at 50 fF, and the drawn latch's setup grew by 13% at ss with D
+rising, because GATE closes while Q is still moving and the small offset left
+on X slows the output inverter.
 
 
 Characterisation
@@ -407,38 +448,65 @@ whose ngspice reports an error, stops the characterisation.
 ``make liberty`` prints the model loads, transients and CPU seconds of every
 job and their projection to a two-core machine, scheduling the longest job
 first. It also fails when a cell breaks the rise and fall rule of section
-Devices and sizing. The run that characterised the committed Liberty of inv_1
-(8 cores) gave the figures below.
+Devices and sizing. The run that characterised the committed Liberty (8
+cores) gave the figures below, in CPU seconds; figures of the same job vary by
+up to a third between runs on a loaded machine.
 
-.. list-table:: Characterisation cost of inv_1
+.. list-table:: Characterisation cost
    :header-rows: 1
 
-   * - Corner
+   * - Cell
      - Job
      - Transients
-     - CPU s
-   * - tt_025C_0v50
+     - CPU s at tt
+     - CPU s at ss
+   * - inv_1
      - pin capacitance and leakage
      - 2
-     - 6.8
-   * - tt_025C_0v50
+     - 7.5
+     - 8.2
+   * - inv_1
      - delay, transition and energy tables
      - 98
-     - 12.4
-   * - ss_025C_0v50
+     - 13.9
+     - 13.3
+   * - dlxtp_1
      - pin capacitance and leakage
-     - 2
-     - 6.7
-   * - ss_025C_0v50
-     - delay, transition and energy tables
+     - 10
+     - 10.6
+     - 8.0
+   * - dlxtp_1
+     - D to Q tables
      - 98
-     - 12.8
+     - 25.8
+     - 26.1
+   * - dlxtp_1
+     - GATE to Q tables
+     - 98
+     - 33.6
+     - 37.7
+   * - dlxtp_1
+     - setup, 0.5 fF and 50 fF
+     - 197 and 237 (tt), 199 and 250 (ss)
+     - 92.3 and 59.4
+     - 62.2 and 63.0
+   * - dlxtp_1
+     - hold, 0.5 fF and 50 fF
+     - 198 and 224 (tt), 192 and 236 (ss)
+     - 92.1 and 56.7
+     - 53.6 and 49.1
+   * - dlxtp_1
+     - pulse width
+     - 62 (tt), 56 (ss)
+     - 25.0
+     - 26.2
 
-In all, 4 model loads and 200 transients took 38.8 CPU s, projected to 19.5 s
-on two cores.
+In all, 20 model loads and 2463 transients took 764.5 CPU s, 113 s on 8
+workers, projected to 383 s on two cores.
 
 The tap cell has no Liberty entry, as the kit describes its tap cells in LEF
-only (CLASS CORE WELLTAP). Sign-off judges it by a stated bench in place of
+only (CLASS CORE WELLTAP), and its Verilog model declares its supply ports and
+nothing else. Sign-off judges it by a stated bench in place of
 logic and arcs, tap_tie (benches/tap_tie.sp), with the reason that it has no
 logic and that its extraction shows only the capacitance between its rails.
 The bench measures the static current drawn from VPWR into the cell, which
@@ -447,6 +515,79 @@ must stay at or below 1 pA, so a cell whose rails are bridged fails.
 The least supply of inv_1 (bench vmin_inv_1) is found by sweeping the supply
 down in 10 mV steps with each input level at its rail. The sign-off run of the
 same commit gave 170 mV at tt and 200 mV at ss, against the limit of 400 mV.
+
+Latch characterisation
+~~~~~~~~~~~~~~~~~~~~~~
+
+The latch is characterised by the same flow, with five more jobs per corner
+(setup and hold at each of two loads, and pulse width), each one ngspice
+process. A constraint is found
+by a bracketed bisection in the control block. Both ends of the bracket are
+simulated first, and an end that does not fail or pass as expected is moved
+out by the bracket's width, at most three times. The bracket is then halved
+until it is within 2% of the passing end (or 1% of a stage time when the
+value is near zero), in at most 24 halvings, and the passing end is written.
+A search that finds no passing point, no failing point or no convergence
+stops the characterisation. Every bench drives the ports only, so any
+extracted netlist serves. A stage time is 8 ns/fF (tt) or 40 ns/fF (ss) times
+the load and 2 fF.
+
+.. list-table:: Latch conventions
+   :header-rows: 1
+
+   * - Item
+     - Convention
+   * - D to Q
+     - combinational, positive_unate, D ramped with GATE high. Leakage after
+       the edge is averaged over the last tenth of the transient
+   * - GATE to Q
+     - rising_edge, non_unate. D is set while GATE is low and Q holds the
+       other level, then GATE rises with the table's slew. Energy is the
+       supply charge from the start of that edge, less the leakage after it,
+       averaged as for D to Q
+   * - Stored value
+     - GATE starts high with D at the level to store and falls at 1 ns with
+       a slew of 1 ns; each later edge waits 25 stage times at 0.5 fF
+   * - Leakage
+     - the six states of D, GATE and Q (Q equals D while GATE is high), each
+       read at the end of a 1 ms transient with Gear integration, because
+       trapezoidal integration rings in the supply current once the steps
+       grow long
+   * - Pin capacitance
+     - D ramps with GATE low and D's starting level stored; GATE ramps with
+       D low and 0 stored
+   * - Constraint grid
+     - related (GATE) and constrained (D) slews of 1, 44.72 and 2000 ns.
+       Setup and hold are bisected with 0.5 fF and with 50 fF on Q and the
+       greater is written, so the table holds for every load. Pulse width is
+       bisected with 0.5 fF
+   * - Setup (setup_falling)
+     - D's 50% point to GATE's falling 50% point. A point fails when Q ends
+       more than 10% of the supply from its new rail, or when the D to Q
+       delay is more than 10% above the relaxed delay
+   * - Hold (hold_falling)
+     - GATE's falling 50% point to D's 50% point as D leaves the stored
+       level. A point fails when Q leaves the stored rail by more than 10% of
+       the supply at any time
+   * - Pulse width (min_pulse_width)
+     - GATE high from 50% to 50% after D changed while GATE was low, the
+       greater of writing a 1 and a 0. A point fails as for setup, with the
+       GATE to Q delay. A pulse shorter than its ramp peaks below the supply
+   * - Relaxed delay
+     - the same transient with the passing end moved out by the bracket's
+       width
+   * - Brackets
+     - setup and hold from minus to plus half the two ramps and 10 stage
+       times, pulse width from half a stage time to the ramp and 10 stage
+       times
+   * - Transient step
+     - the shorter ramp and a stage time, over 50; the window ends 25 stage
+       times after the last edge
+   * - Verilog
+     - $setup and $hold from the typical Liberty at constraint point (1, 1)
+       (44.72 ns on both pins), each the greater of the rise and fall
+       constraints, and $width from the pulse width at 44.72 ns. A negative
+       hold is written as it is, so that it stays within its table's range
 
 Views
 -----

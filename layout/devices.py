@@ -69,12 +69,7 @@ def licon_stack(bottom, top, end):
 _cache = {}
 
 
-def mos(kind, width, fingers=1, bottom=None):
-    """A row of fingers sharing diffusion; contact k is centred at x = 0.24 + k * CONTACT_PITCH.
-
-    The template origin is the site's lower left, so placing it on the site grid
-    puts contact 0 on an li1 column. Gates are joined only by the cell.
-    """
+def _extent(kind, width, bottom):
     if kind not in ("nfet", "pfet"):
         raise ValueError(f"unknown device kind {kind}")
     limit = t.NFET_FINGER_MAX if kind == "nfet" else t.PFET_FINGER_MAX
@@ -83,34 +78,67 @@ def mos(kind, width, fingers=1, bottom=None):
     gate_bottom, gate_top = (t.NFET_GATE_BOTTOM, t.NFET_GATE_TOP) if kind == "nfet" else (t.PFET_GATE_BOTTOM, t.PFET_GATE_TOP)
     if bottom is None:
         bottom = gate_bottom if kind == "nfet" else gate_top - width
-    top = bottom + width
-    if bottom < gate_bottom - 1e-9 or top > gate_top + 1e-9:
-        raise ValueError(f"{kind} gate {bottom} to {top} leaves the template's gate extent")
+    if bottom < gate_bottom - 1e-9 or bottom + width > gate_top + 1e-9:
+        raise ValueError(f"{kind} gate {bottom} to {bottom + width} leaves the template's gate extent")
+    return bottom, bottom + width
 
-    model = MODELS[kind].removeprefix("sky130_fd_pr__")
-    name = f"{PREFIX}{model}_w{t.nm(width)}_f{fingers}_y{t.nm(bottom)}"
-    if name in _cache:
-        return _cache[name]
+
+def _strip(name, bottom, top, contacts, gates):
+    """Diffusion from the first to the last contact, gate poly with endcaps, licons and li1 on each contact."""
     cell = gdstk.Cell(name)
-    x0 = t.COLUMN_OFFSET
-    contacts = [x0 + k * CONTACT_PITCH for k in range(fingers + 1)]
     _box(cell, "diff", contacts[0] - LICON / 2 - DIFF_LICON_END, bottom, contacts[-1] + LICON / 2 + DIFF_LICON_END, top)
-
     pins = {}
-    for k in range(fingers):
-        gate = x0 + CONTACT_PITCH / 2 + k * CONTACT_PITCH
-        _box(cell, "poly", gate - t.GATE_LENGTH / 2, bottom - POLY_ENDCAP, gate + t.GATE_LENGTH / 2, top + POLY_ENDCAP)
-        pins[f"G{k}"] = _pin(f"G{k}", "poly", gate - t.GATE_LENGTH / 2, bottom - POLY_ENDCAP, gate + t.GATE_LENGTH / 2, top + POLY_ENDCAP)
+    for k, x in enumerate(gates):
+        corners = (x - t.GATE_LENGTH / 2, bottom - POLY_ENDCAP, x + t.GATE_LENGTH / 2, top + POLY_ENDCAP)
+        _box(cell, "poly", *corners)
+        pins[f"G{k}"] = _pin(f"G{k}", "poly", *corners)
     centres = licon_stack(bottom, top, DIFF_LICON_SIDE)
     for k, x in enumerate(contacts):
         for y in centres:
             _box(cell, "licon1", x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
-        li_bottom = centres[0] - LICON / 2 - LI_LICON_END
-        li_top = centres[-1] + LICON / 2 + LI_LICON_END
-        _box(cell, "li1", x - LICON / 2, li_bottom, x + LICON / 2, li_top)
-        pins[f"C{k}"] = _pin(f"C{k}", "li1", x - LICON / 2, li_bottom, x + LICON / 2, li_top)
+        corners = (x - LICON / 2, centres[0] - LICON / 2 - LI_LICON_END, x + LICON / 2, centres[-1] + LICON / 2 + LI_LICON_END)
+        _box(cell, "li1", *corners)
+        pins[f"C{k}"] = _pin(f"C{k}", "li1", *corners)
     leaf = _cache[name] = Leaf(name, cell, pins)
     return leaf
+
+
+def mos(kind, width, fingers=1, bottom=None):
+    """A row of fingers sharing diffusion; contact k is centred at x = 0.24 + k * CONTACT_PITCH.
+
+    The template origin is the site's lower left, so placing it on the site grid
+    puts contact 0 on an li1 column. Gates are joined only by the cell.
+    """
+    bottom, top = _extent(kind, width, bottom)
+    model = MODELS[kind].removeprefix("sky130_fd_pr__")
+    name = f"{PREFIX}{model}_w{t.nm(width)}_f{fingers}_y{t.nm(bottom)}"
+    if name in _cache:
+        return _cache[name]
+    contacts = [t.COLUMN_OFFSET + k * CONTACT_PITCH for k in range(fingers + 1)]
+    gates = [x + CONTACT_PITCH / 2 for x in contacts[:-1]]
+    return _strip(name, bottom, top, contacts, gates)
+
+
+def chain(kind, width, contacts, gates, name):
+    """One diffusion strip with contacts and gates at the given x (um, cell coordinates).
+
+    Gates next to each other without a contact between them share uncontacted
+    diffusion. Poly is drawn over the diffusion with an endcap on each side; the
+    cell draws the stems and pads that join gates to their nets.
+    """
+    bottom, top = _extent(kind, width, None)
+    items = sorted([(x, "c") for x in contacts] + [(x, "g") for x in gates])
+    if items[0][1] != "c" or items[-1][1] != "c":
+        raise ValueError(f"{name}: a diffusion strip must start and end with a contact")
+    for (x0, k0), (x1, k1) in zip(items, items[1:]):
+        gap = x1 - x0
+        if k0 == k1 == "c":
+            raise ValueError(f"{name}: contacts at {x0} and {x1} have no gate between them")
+        if k0 == k1 == "g" and gap < t.GATE_LENGTH + 0.21 - 1e-9:
+            raise ValueError(f"{name}: gates at {x0} and {x1} are closer than the poly spacing")
+        if k0 != k1 and gap < CONTACT_PITCH / 2 - 1e-9:
+            raise ValueError(f"{name}: contact and gate at {x0} and {x1} are closer than {CONTACT_PITCH / 2}")
+    return _strip(f"{PREFIX}{name}", bottom, top, contacts, gates)
 
 
 def poly_contact():

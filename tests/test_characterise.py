@@ -103,6 +103,12 @@ def test_energy_of_a_rising_output_less_leakage_and_load():
     assert falling["energy"] == pytest.approx(0.5 * (2e-15 - 1.01e-19) * 1e12)
 
 
+def test_energy_integrated_from_the_edge():
+    # with the charge taken from the edge's start, only the leakage after it is removed
+    result = tables.point(figures(before=-5e-12, final=0.0), "k", 0.5, False, 0.001, 1001.0, 1101.0, from_ns=1001.0)
+    assert result["energy"] == pytest.approx(0.5 * (2e-15 - 1e-19) * 1e12)
+
+
 @pytest.mark.parametrize("change, message", [
     (dict(final=0.49), "not settled"),
     (dict(delay=-1e-9), "not positive"),

@@ -40,3 +40,20 @@ def test_licon_stack_counts():
 def test_leaf_names_carry_the_kit_device():
     assert "nfet_01v8_lvt" in devices.mos("nfet", 0.42).name
     assert "pfet_01v8" in devices.mos("pfet", 1.0).name
+
+
+def test_chain_spacings_at_their_limits():
+    # gates 0.36 apart leave exactly the 0.21 poly spacing; contacts 0.215 from a gate
+    leaf = devices.chain("nfet", 0.42, [0.3, 1.09], [0.515, 0.875], "case_ok")
+    assert leaf.name.endswith("case_ok")
+
+
+@pytest.mark.parametrize("contacts, gates, message", [
+    ([0.3, 1.085], [0.515, 0.87], "poly spacing"),
+    ([0.3, 0.94], [0.51], "closer than"),
+    ([0.3, 0.73], [], "no gate between"),
+    ([0.3], [0.515], "start and end with a contact"),
+])
+def test_chain_just_past_its_limits_fails(contacts, gates, message):
+    with pytest.raises(ValueError, match=message):
+        devices.chain("nfet", 0.42, contacts, gates, "case_bad")

@@ -3,9 +3,11 @@ import re
 
 import pytest
 
-from cases.liberty_case import CORNER, LOADS, SLEWS, arc, entry, inverter, tap
+from cases.liberty_case import (CONSTRAINT_SLEWS, CORNER, LOADS, SLEWS, arc, constraint, constraint_entry, entry,
+                                inverter, latch, tap)
 from characterise.liberty import library_text, number, write_library
-from characterise.model import Pin
+from characterise.model import ConstraintTable, Pin
+from characterise.verilog import read_liberty
 
 
 def group(text, head):
@@ -249,3 +251,150 @@ def test_default_max_transition(order):
     text = library_text(CORNER, [inverter(), wide][::order], "pytest")
     assert "    default_max_transition : 1.500000000;\n" in text
     assert text.count("power_lut_template (") == 2
+
+
+def test_latch_group_and_clock(tmp_path):
+    text = library_text(CORNER, [latch()], "pytest")
+    cell = group(text, 'cell ("sky130_dc_sc_lv__dlxtp_1")')
+    assert group(cell, 'latch ("IQ", "IQ_N")') == 'latch ("IQ", "IQ_N") {\n            data_in : "D";\n            enable : "GATE";\n        }'
+    assert 'clock : "true";' in group(cell, 'pin ("GATE")')
+    assert "clock" not in group(cell, 'pin ("D")')
+    output = group(cell, 'pin ("Q")')
+    assert 'function : "IQ";' in output
+    assert re.findall(r'related_pin : "(\w+)";\s*timing_sense : "(\w+)";\s*timing_type : "(\w+)";', output) == [
+        ("D", "positive_unate", "combinational"), ("GATE", "non_unate", "rising_edge")]
+
+
+def test_constraint_templates():
+    text = library_text(CORNER, [latch()], "pytest")
+    both = group(text, 'lu_table_template ("constraint_1_3_3")')
+    assert 'variable_1 : "related_pin_transition";' in both
+    assert 'variable_2 : "constrained_pin_transition";' in both
+    assert indices(both) == (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)
+    single = group(text, 'lu_table_template ("constraint_2_3")')
+    assert 'variable_1 : "related_pin_transition";' in single
+    assert "variable_2" not in single and "index_2" not in single
+    assert text.count("lu_table_template (") == 3
+
+
+def test_inverter_has_no_constraint_template():
+    assert "constraint" not in library_text(CORNER, [inverter()], "pytest")
+
+
+def test_constraints_read_back(tmp_path):
+    path = tmp_path / "latch.lib"
+    write_library(CORNER, [latch()], path, "pytest")
+    cell = read_liberty(path).find("cell", "sky130_dc_sc_lv__dlxtp_1")[0]
+    groups = {(pin.arguments[0], timing.attributes["timing_type"]): timing
+              for pin in cell.find("pin") for timing in pin.find("timing")}
+    assert sorted(groups) == [("D", "hold_falling"), ("D", "setup_falling"), ("GATE", "min_pulse_width"),
+                              ("Q", "combinational"), ("Q", "rising_edge")]
+    for kind in ("setup_falling", "hold_falling"):
+        timing = groups[("D", kind)]
+        assert timing.attributes["related_pin"] == "GATE"
+        for name in ("rise_constraint", "fall_constraint"):
+            table = timing.find(name)[0]
+            assert table.arguments == ["constraint_1_3_3"]
+            assert [float(value) for value in table.attributes["index_1"][0].split(",")] == CONSTRAINT_SLEWS
+            assert [float(value) for value in table.attributes["index_2"][0].split(",")] == CONSTRAINT_SLEWS
+            rows = [[float(value) for value in row.split(",")] for row in table.attributes["values"]]
+            assert rows == [[pytest.approx(constraint_entry(kind, name, i, j), rel=1e-9) for j in range(3)] for i in range(3)]
+    width = groups[("GATE", "min_pulse_width")]
+    assert width.attributes["related_pin"] == "GATE"
+    assert not width.find("fall_constraint")
+    table = width.find("rise_constraint")[0]
+    assert table.arguments == ["constraint_2_3"] and "index_2" not in table.attributes
+    assert [float(value) for value in table.attributes["values"][0].split(",")] == [
+        pytest.approx(constraint_entry("min_pulse_width", "rise_constraint", i), rel=1e-9) for i in range(3)]
+
+
+def latch_broken(change):
+    cell = latch()
+    change({pin.name: pin for pin in cell.pins}, cell)
+    with pytest.raises(ValueError) as error:
+        library_text(CORNER, [cell], "pytest")
+    return str(error.value)
+
+
+def test_constraint_related_to_a_data_pin():
+    def change(pins, cell):
+        pins["D"].constraints[0].related_pin = "D"
+    assert "not a clock input" in latch_broken(change)
+
+
+def test_edge_arc_from_a_pin_that_is_no_clock():
+    def change(pins, cell):
+        pins["GATE"].clock = False
+        pins["GATE"].constraints = []
+        pins["D"].constraints = []
+    assert "rising_edge arc needs a clock input" in latch_broken(change)
+
+
+def test_unknown_constraint_type():
+    def change(pins, cell):
+        pins["D"].constraints[1].timing_type = "hold_sideways"
+    assert "timing type 'hold_sideways'" in latch_broken(change)
+
+
+def test_unknown_arc_type():
+    def change(pins, cell):
+        pins["Q"].arcs[1].timing_type = "three_state_enable"
+    assert "timing type 'three_state_enable'" in latch_broken(change)
+
+
+@pytest.mark.parametrize("width, ok", [(0.001, True), (0.0, False), (-1.0, False)])
+def test_pulse_width_must_be_positive(width, ok):
+    cell = latch()
+    cell.pins[2].constraints[0].rise_constraint.values[0][1] = width
+    if ok:
+        assert "0.001000000000" in library_text(CORNER, [cell], "pytest")
+    else:
+        with pytest.raises(ValueError, match="pulse width"):
+            library_text(CORNER, [cell], "pytest")
+
+
+def test_negative_setup_and_hold_accepted():
+    cell = latch()
+    cell.pins[1].constraints[0].fall_constraint.values[0][0] = -3.5
+    assert '"-3.500000000, ' in library_text(CORNER, [cell], "pytest")
+
+
+def test_constraint_without_table():
+    def change(pins, cell):
+        pins["GATE"].constraints[0].rise_constraint = None
+    assert "no constraint table" in latch_broken(change)
+
+
+def test_constraint_index_not_increasing():
+    def change(pins, cell):
+        pins["D"].constraints[0].rise_constraint.constrained_slews[2] = 44.72
+    assert "constrained slew index" in latch_broken(change)
+
+
+def test_constraint_value_not_finite():
+    def change(pins, cell):
+        pins["D"].constraints[1].fall_constraint.values[2][1] = math.inf
+    assert "fall_constraint values" in latch_broken(change)
+
+
+def test_constraints_on_an_output():
+    def change(pins, cell):
+        pins["Q"].constraints = [constraint("setup_falling")]
+    assert "output pin" in latch_broken(change)
+
+
+def test_latch_enable_not_an_input():
+    def change(pins, cell):
+        cell.latch.enable = "CLK"
+    assert "latch enable 'CLK'" in latch_broken(change)
+
+
+@pytest.mark.parametrize("related, constrained, rows", [
+    ([1.0, 2.0], [1.0, 2.0], [[1.0, 2.0]]),
+    ([1.0, 2.0], [1.0, 2.0], [[1.0], [2.0]]),
+    ([1.0, 2.0], [], [[1.0, 2.0], [3.0, 4.0]]),
+    ([1.0, 2.0], [], [[1.0]]),
+])
+def test_constraint_table_shape(related, constrained, rows):
+    with pytest.raises(ValueError, match="does not match"):
+        ConstraintTable(related, constrained, rows)

@@ -2,10 +2,10 @@ import re
 
 import pytest
 
-from cases.liberty_case import CORNER, arc, inverter
+from cases.liberty_case import CORNER, arc, inverter, latch
 from characterise.liberty import write_library
 from characterise.model import Pin
-from characterise.verilog import delay, expression, verilog_text, write_verilog
+from characterise.verilog import delay, expression, limit, verilog_text, write_verilog
 
 CELL = "sky130_dc_sc_lv__inv_1"
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -159,3 +159,141 @@ def test_expression(function, text):
 def test_bad_expression(function):
     with pytest.raises(ValueError, match="case"):
         expression(function, ["A", "B", "C"], "case")
+
+
+LATCH = "sky130_dc_sc_lv__dlxtp_1"
+LATCH_PORTS = ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def latch_liberty(tmp_path, change=None):
+    cell = latch()
+    if change:
+        change({pin.name: pin for pin in cell.pins}, cell)
+    path = tmp_path / "latch.lib"
+    write_library(CORNER, [cell], path, "pytest")
+    return path
+
+
+def group_text(text, head):
+    start = text.index(head)
+    depth = 0
+    for position in range(start, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if text[position] == "}" and depth == 0:
+            return text[start:position + 1]
+    raise AssertionError(f"{head} is not closed")
+
+
+def liberty_entry(text, pin, kind, name, i, j=None):
+    """Entry of a constraint table, found in the Liberty text apart from the reader."""
+    body = group_text(text, f'pin ("{pin}")')
+    timing = next(part for part in body.split("timing () {")[1:] if f'timing_type : "{kind}";' in part)
+    rows = re.findall(r'"([^"]*)"', timing.split(f"{name} (")[1].split("values(")[1].split(");")[0])
+    return float(rows[0].split(",")[i]) if j is None else float(rows[i].split(",")[j])
+
+
+def test_latch_model(tmp_path):
+    text = verilog_text(LATCH, latch_liberty(tmp_path), (2, 3), "pytest", LATCH_PORTS)
+    lines = text.splitlines()
+    assert f"module {LATCH} (D, GATE, VGND, VNB, VPB, VPWR, Q);" in lines
+    assert "  reg IQ;" in lines
+    start = lines.index("  always @*")
+    assert lines[start:start + 7] == [
+        "  always @*",
+        "    if (!(VPWR == 1'b1 && VGND == 1'b0))",
+        "      IQ = 1'bx;",
+        "    else if (GATE == 1'b1)",
+        "      IQ = D;",
+        "    else if (GATE !== 1'b0 && IQ !== D)",
+        "      IQ = 1'bx;",
+    ]
+    assert "  assign Q = (VPWR == 1'b1 && VGND == 1'b0) ? IQ : 1'bx;" in lines
+    assert "    (D => Q) = (0.133, 0.233);" in lines
+    assert "    (posedge GATE => (Q +: D)) = (0.133, 0.233);" in lines
+    assert "wire IQ_N" not in text
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_timing_checks_are_liberty_entries(tmp_path, swap):
+    def change(pins, cell):
+        # makes the fall constraints the greater ones
+        if swap:
+            for item in pins["D"].constraints:
+                item.rise_constraint, item.fall_constraint = item.fall_constraint, item.rise_constraint
+    path = latch_liberty(tmp_path, change)
+    text = verilog_text(LATCH, path, (2, 3), "pytest", LATCH_PORTS, (1, 2))
+    written = path.read_text()
+    greater = "fall_constraint" if swap else "rise_constraint"
+    lesser = "rise_constraint" if swap else "fall_constraint"
+    setup = liberty_entry(written, "D", "setup_falling", greater, 1, 2)
+    hold = liberty_entry(written, "D", "hold_falling", greater, 1, 2)
+    width = liberty_entry(written, "GATE", "min_pulse_width", "rise_constraint", 1)
+    assert setup > liberty_entry(written, "D", "setup_falling", lesser, 1, 2)
+    assert hold > liberty_entry(written, "D", "hold_falling", lesser, 1, 2)
+
+    checks = re.findall(r"\$(setup|hold|width)\((.*)\);", text)
+    assert [kind for kind, _ in checks] == ["setup", "hold", "width"]
+    arguments = [[part.strip() for part in body.split(",")] for _, body in checks]
+    assert arguments[0][:2] == ["D", "negedge GATE"] and float(arguments[0][2]) == setup
+    assert arguments[1][:2] == ["negedge GATE", "D"] and float(arguments[1][2]) == hold
+    assert arguments[2][0] == "posedge GATE" and float(arguments[2][1]) == width
+    assert (setup, hold, width) == (102.2, -47.8, 80.2)
+    assert "constraint table point (1, 2): related slew 44.72 ns, constrained slew 2000 ns; " \
+           "pulse width at related slew 44.72 ns" in text.splitlines()[2]
+
+
+@pytest.mark.parametrize("point", [(3, 0), (0, 3), (-1, 0), (2, -1)])
+def test_constraint_point_outside(tmp_path, point):
+    with pytest.raises(ValueError, match="outside"):
+        verilog_text(LATCH, latch_liberty(tmp_path), (2, 3), "pytest", LATCH_PORTS, point)
+
+
+def test_pulse_width_not_positive(tmp_path):
+    path = latch_liberty(tmp_path)
+    text = path.read_text()
+    old = 'values("80.10000000, 80.20000000, 80.30000000");'
+    assert old in text
+    path.write_text(text.replace(old, 'values("80.10000000, -80.20000000, 80.30000000");'))
+    with pytest.raises(ValueError, match="pulse width"):
+        verilog_text(LATCH, path, (2, 3), "pytest", LATCH_PORTS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('data_in : "D";', 'data_in : "E";', "latch data 'E' is not an input"),
+    ('latch ("IQ", "IQ_N")', 'latch ("IQ")', "state and its complement"),
+    ('latch ("IQ", "IQ_N")', 'flatch ("IQ", "IQ_N")', "'IQ' is not an input"),
+    ('timing_type : "hold_falling";', 'timing_type : "hold_sideways";', "hold_sideways is not supported"),
+    ('rise_constraint ("constraint_2_3")', 'rise_constrain ("constraint_2_3")', "no rise_constraint or fall_constraint"),
+])
+def test_unsupported_latch(tmp_path, old, new, message):
+    path = latch_liberty(tmp_path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError, match=message):
+        verilog_text(LATCH, path, (2, 3), "pytest", LATCH_PORTS)
+
+
+def test_complement_state(tmp_path):
+    def change(pins, cell):
+        pins["Q"].function = "IQ_N"
+    text = verilog_text(LATCH, latch_liberty(tmp_path, change), (2, 3), "pytest", LATCH_PORTS)
+    assert "  wire IQ_N = ~IQ;" in text.splitlines()
+    assert "? IQ_N :" in text
+
+
+def test_limit_text_reads_back():
+    for value in (132.976, -76.1397, 0.0001, 1634.04):
+        assert float(limit(value)) == value
+
+
+def test_tap_model_has_supply_ports_only():
+    from characterise.verilog import tap_text
+
+    text = tap_text("sky130_dc_sc_lv__tapvpwrvgnd_1", ["VGND", "VPWR"], "pytest")
+    assert "module sky130_dc_sc_lv__tapvpwrvgnd_1 (VGND, VPWR);" in text
+    assert "specify" not in text and "assign" not in text
+    with pytest.raises(ValueError, match="supply ports only"):
+        tap_text("sky130_dc_sc_lv__tapvpwrvgnd_1", ["VGND", "A"], "pytest")
+    with pytest.raises(ValueError, match="supply ports only"):
+        tap_text("sky130_dc_sc_lv__tapvpwrvgnd_1", [], "pytest")

@@ -1,4 +1,4 @@
-from characterise.model import Arc, Cell, Corner, Leakage, Pin, Table
+from characterise.model import Arc, Cell, Constraint, ConstraintTable, Corner, Latch, Leakage, Pin, Table
 
 CORNER = Corner("xx_031C_0v47", "xx", 0.47, 31)
 SLEWS = [0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.2]
@@ -38,3 +38,45 @@ def inverter(name="sky130_dc_sc_lv__inv_1"):
 
 def tap():
     return Cell("sky130_dc_sc_lv__tapvpwrvgnd_1", 0.48 * 3.33, [])
+
+
+CONSTRAINT_SLEWS = [1.0, 44.72, 2000.0]
+
+# constraint entries differ from their transposes, between rise and fall, and between kinds
+CONSTRAINT_BASES = {
+    ("setup_falling", "rise_constraint"): 100.0,
+    ("setup_falling", "fall_constraint"): 90.0,
+    ("hold_falling", "rise_constraint"): -50.0,
+    ("hold_falling", "fall_constraint"): -60.0,
+    ("min_pulse_width", "rise_constraint"): 80.0,
+}
+
+
+def constraint_entry(kind, name, i, j=0):
+    return CONSTRAINT_BASES[(kind, name)] + 0.1 * (1 + i + 10 * j)
+
+
+def constraint(kind, related="GATE"):
+    tables = {}
+    for (base_kind, name) in CONSTRAINT_BASES:
+        if base_kind != kind:
+            continue
+        if kind == "min_pulse_width":
+            tables[name] = ConstraintTable(list(CONSTRAINT_SLEWS), [], [[constraint_entry(kind, name, i) for i in range(3)]])
+        else:
+            tables[name] = ConstraintTable(list(CONSTRAINT_SLEWS), list(CONSTRAINT_SLEWS),
+                                           [[constraint_entry(kind, name, i, j) for j in range(3)] for i in range(3)])
+    return Constraint(related, kind, **tables)
+
+
+def latch(name="sky130_dc_sc_lv__dlxtp_1"):
+    pins = [
+        Pin("Q", "output", "IQ", max_capacitance=0.05, max_transition=1.2,
+            arcs=[arc("D", "positive_unate"), arc("GATE", "non_unate", timing_type="rising_edge")]),
+        Pin("D", "input", rise_capacitance=0.0008, fall_capacitance=0.0009, max_transition=1.2,
+            constraints=[constraint("setup_falling"), constraint("hold_falling")]),
+        Pin("GATE", "input", rise_capacitance=0.0017, fall_capacitance=0.0016, max_transition=1.2, clock=True,
+            constraints=[constraint("min_pulse_width")]),
+    ]
+    leakage = [Leakage("!D & !GATE & !Q", 0.009), Leakage("D & GATE & Q", 0.011)]
+    return Cell(name, 15.984, pins, leakage, footprint="sky130_dc_sc_lv__dlxtp", latch=Latch("D", "GATE"))

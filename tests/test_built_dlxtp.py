@@ -1,0 +1,101 @@
+"""Constraints of the latch that the sign-off run does not simulate again, against a second simulation."""
+
+from pathlib import Path
+
+import pytest
+
+from characterise import ngspice
+from characterise.model import Corner
+from characterise.verilog import constraint_entry, read_liberty
+
+pytestmark = pytest.mark.built
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "sky130_dc_sc_lv__dlxtp_1"
+TT = Corner("tt_025C_0v50", "tt", 0.5, 25.0)
+# constraint points away from the middle one, which the Verilog limits come from; a slow GATE
+# against a fast D is where the characteriser's time step matters most
+SETUP_POINT = (2, 1)
+HOLD_POINT = (1, 0)
+STEP_NS = 0.1
+START_NS = 5.0
+# time for Q to settle after the last edge
+SETTLE_NS = 1000.0
+# each constraint must hold at its value and fail this share of it shorter, beyond the bisection's 2%
+SHORT = 0.05
+
+
+def liberty_constraint(kind, name, point):
+    library = read_liberty(ROOT / "build" / "lib" / f"sky130_dc_sc_lv__{TT.name}.lib")
+    pin = library.find("cell", CELL)[0].find("pin", "D")[0]
+    groups = [group for group in pin.find("timing") if group.attributes.get("timing_type") == kind]
+    assert len(groups) == 1, f"expected one {kind} group on D"
+    value, _ = constraint_entry(groups[0], name, f"{CELL}/D {kind}", point)
+    index = groups[0].find(name)[0].attributes
+    slews = [float(index[key][0].split(",")[k]) for key, k in zip(("index_1", "index_2"), point)]
+    return value, slews
+
+
+def simulate(tmp_path, name, cases, stop_ns):
+    """Plain transients at a fixed fine step; each case sets the D and GATE waves and runs its control lines."""
+    lines = [
+        f"* dlxtp_1 second simulation, {name}",
+        ngspice.header(TT, [ROOT / "build" / "extracted" / f"{CELL}.spice"]),
+        "vpwr vpwr 0 0.5",
+        "vd d 0 pwl(0 0 1 0)",
+        "vgate gate 0 pwl(0 0 1 0)",
+        f"x0 d gate 0 0 vpwr vpwr q {CELL}",
+        "cq q 0 0.5f",
+        ".control",
+    ]
+    expected = []
+    for key, (data, gate, commands, figures) in cases.items():
+        lines += [f"alter @vd[pwl] = [ {data} ]", f"alter @vgate[pwl] = [ {gate} ]",
+                  f"tran {STEP_NS}n {stop_ns:.6g}n 0 {STEP_NS}n", *commands]
+        lines += [f'echo "result {key}_{figure} $&{figure}"' for figure in figures]
+        lines.append("destroy all")
+        expected += [f"{key}_{figure}" for figure in figures]
+    lines += [".endc", ".end", ""]
+    values, _ = ngspice.run("\n".join(lines), tmp_path, name, expected)
+    return values
+
+
+def ramp(start_ns, ramp_ns, v0, v1):
+    return f"0 {v0} {start_ns * 1e-9:.6g} {v0} {(start_ns + ramp_ns) * 1e-9:.6g} {v1}"
+
+
+def test_setup_of_d_rising(tmp_path):
+    setup, (related, constrained) = liberty_constraint("setup_falling", "rise_constraint", SETUP_POINT)
+    gate_ramp, data_ramp = related / 0.6, constrained / 0.6
+    data = ramp(START_NS, data_ramp, 0, 0.5)
+    data_half = START_NS + data_ramp / 2
+    stop = data_half + max(setup, 0) + max(gate_ramp, data_ramp) / 2 + SETTLE_NS
+
+    # the delay is measured only where Q reached its rail, so a missing crossing never stops the run
+    commands = [f"meas tran final find v(q) at={stop - 1:.6g}n", "let delay = 0", "if final gt 0.45",
+                "meas tran delay trig v(d) val=0.25 rise=1 targ v(q) val=0.25 rise=last", "end"]
+    cases = {"relaxed": (data, "0 0.5 1 0.5", commands, ("final", "delay"))}
+    for key, value in (("held", setup), ("short", setup - SHORT * abs(setup))):
+        cases[key] = (data, ramp(data_half + value - gate_ramp / 2, gate_ramp, 0.5, 0), commands, ("final", "delay"))
+    values = simulate(tmp_path, "setup", cases, stop)
+
+    def works(key):
+        return values[f"{key}_final"] > 0.45 and 0 < values[f"{key}_delay"] <= 1.1 * values["relaxed_delay"]
+
+    assert values["relaxed_final"] > 0.45
+    assert works("held"), f"setup {setup} ns at {SETUP_POINT} does not write D"
+    assert not works("short"), f"setup {setup} ns at {SETUP_POINT} still writes D {SHORT:.0%} shorter"
+
+
+def test_hold_of_d_falling(tmp_path):
+    hold, (related, constrained) = liberty_constraint("hold_falling", "fall_constraint", HOLD_POINT)
+    gate_ramp, data_ramp = related / 0.6, constrained / 0.6
+    gate_half = START_NS + max(gate_ramp, data_ramp) / 2 + 2 * abs(hold)
+    gate = ramp(gate_half - gate_ramp / 2, gate_ramp, 0.5, 0)
+    cases = {}
+    for key, value in (("held", hold), ("short", hold - SHORT * abs(hold))):
+        data = ramp(gate_half + value - data_ramp / 2, data_ramp, 0.5, 0)
+        cases[key] = (data, gate, ["meas tran lowest min v(q)"], ("lowest",))
+    values = simulate(tmp_path, "hold", cases, gate_half + max(gate_ramp, data_ramp) / 2 + SETTLE_NS)
+    assert values["held_lowest"] >= 0.45, f"hold {hold} ns at {HOLD_POINT} lets Q leave its stored 1"
+    assert values["short_lowest"] < 0.45, f"hold {hold} ns at {HOLD_POINT} still keeps Q {SHORT:.0%} shorter"
