@@ -1,7 +1,5 @@
 """Index grids of the tables."""
 
-import math
-
 SLEW_RANGE_NS = (1.0, 2000.0)
 LOAD_RANGE_PF = (0.0005, 0.05)
 POINTS = 7
@@ -20,14 +18,3 @@ def slews():
 
 def loads():
     return geometric(*LOAD_RANGE_PF)
-
-
-def check_index(values, index, name):
-    """A table index must lie inside its grid; a negative one is never read from the end."""
-    if not isinstance(index, int) or not 0 <= index < len(values):
-        raise IndexError(f"{name} index {index} is outside 0 to {len(values) - 1}")
-    return values[index]
-
-
-def span(low, high):
-    return math.log(high / low)

@@ -27,8 +27,7 @@ def stage_ns(spec: CellSpec, process, load_pf):
 
 
 def _instance(spec: CellSpec):
-    nodes = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-    return "x0 " + " ".join(nodes.get(port, port.lower()) for port in spec.ports) + f" {spec.name}"
+    return decks._instance(spec, decks._nodes(spec))
 
 
 def _output(spec: CellSpec):

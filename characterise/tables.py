@@ -1,6 +1,5 @@
 """Tables built from the measurements of the decks."""
 
-from characterise import grid
 from characterise.model import Table
 
 FIGURES = ("delay", "transition", "charge", "before", "after", "final")
@@ -33,7 +32,3 @@ def point(values, key, vdd, output_rises, load_pf, start_ns, stop_ns, from_ns=0.
 
 def table(slews, loads, rows, figure):
     return Table(list(slews), list(loads), [[rows[i][j][figure] for j in range(len(loads))] for i in range(len(slews))])
-
-
-def entry(table_: Table, i, j):
-    return grid.check_index(grid.check_index(table_.values, i, "slew"), j, "load")

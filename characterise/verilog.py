@@ -115,17 +115,23 @@ def read_liberty(path):
     return libraries[0]
 
 
-def table(group, name, where):
+def numbers(group, name, where, second_index=True):
+    """index_1, index_2 (empty where the table has none and second_index is False) and values of one table group."""
     tables = group.find(name)
     if len(tables) != 1:
         raise ValueError(f"{where}: expected one {name} table, found {len(tables)}")
     found = tables[0].attributes
     try:
-        slews = [float(value) for value in found["index_1"][0].split(",")]
-        loads = [float(value) for value in found["index_2"][0].split(",")]
+        first = [float(value) for value in found["index_1"][0].split(",")]
+        second = [float(value) for value in found["index_2"][0].split(",")] if second_index or "index_2" in found else []
         values = [[float(value) for value in row.split(",")] for row in found["values"]]
     except (KeyError, IndexError, ValueError) as error:
         raise ValueError(f"{where} {name}: unreadable table ({error})") from None
+    return first, second, values
+
+
+def table(group, name, where):
+    slews, loads, values = numbers(group, name, where)
     if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
         raise ValueError(f"{where} {name}: {len(values)} rows do not match {len(slews)} slews by {len(loads)} loads")
     return slews, loads, values
@@ -240,16 +246,7 @@ def limit(value):
 
 def constraint_entry(group, name, where, point):
     """One entry of a constraint table: (related, constrained) for two indices, (related,) for one."""
-    tables = group.find(name)
-    if len(tables) != 1:
-        raise ValueError(f"{where}: expected one {name} table, found {len(tables)}")
-    found = tables[0].attributes
-    try:
-        related = [float(value) for value in found["index_1"][0].split(",")]
-        constrained = [float(value) for value in found["index_2"][0].split(",")] if "index_2" in found else []
-        values = [[float(value) for value in row.split(",")] for row in found["values"]]
-    except (KeyError, IndexError, ValueError) as error:
-        raise ValueError(f"{where} {name}: unreadable table ({error})") from None
+    related, constrained, values = numbers(group, name, where, second_index=False)
     if constrained:
         shape = len(values) == len(related) and all(len(row) == len(constrained) for row in values)
     else:

@@ -45,7 +45,9 @@ def simulate(tmp_path, name, cases, stop_ns):
         "vd d 0 pwl(0 0 1 0)",
         "vgate gate 0 pwl(0 0 1 0)",
         f"x0 d gate 0 0 vpwr vpwr q {CELL}",
+        f"x1 d gate 0 0 vpwr vpwr qheavy {CELL}",
         "cq q 0 0.5f",
+        "cqheavy qheavy 0 50f",
         ".control",
     ]
     expected = []
@@ -64,6 +66,11 @@ def ramp(start_ns, ramp_ns, v0, v1):
     return f"0 {v0} {start_ns * 1e-9:.6g} {v0} {(start_ns + ramp_ns) * 1e-9:.6g} {v1}"
 
 
+# the written constraint is the greater of those bisected with 0.5 fF and with 50 fF on Q, so it must
+# hold with both loads and fail, shorter, with at least one of them
+OUTPUTS = ("q", "qheavy")
+
+
 def test_setup_of_d_rising(tmp_path):
     setup, (related, constrained) = liberty_constraint("setup_falling", "rise_constraint", SETUP_POINT)
     gate_ramp, data_ramp = related / 0.6, constrained / 0.6
@@ -72,19 +79,25 @@ def test_setup_of_d_rising(tmp_path):
     stop = data_half + max(setup, 0) + max(gate_ramp, data_ramp) / 2 + SETTLE_NS
 
     # the delay is measured only where Q reached its rail, so a missing crossing never stops the run
-    commands = [f"meas tran final find v(q) at={stop - 1:.6g}n", "let delay = 0", "if final gt 0.45",
-                "meas tran delay trig v(d) val=0.25 rise=1 targ v(q) val=0.25 rise=last", "end"]
-    cases = {"relaxed": (data, "0 0.5 1 0.5", commands, ("final", "delay"))}
+    commands, figures = [], []
+    for out in OUTPUTS:
+        commands += [f"meas tran final_{out} find v({out}) at={stop - 1:.6g}n", f"let delay_{out} = 0",
+                     f"if final_{out} gt 0.45",
+                     f"meas tran delay_{out} trig v(d) val=0.25 rise=1 targ v({out}) val=0.25 rise=last", "end"]
+        figures += [f"final_{out}", f"delay_{out}"]
+    cases = {"relaxed": (data, "0 0.5 1 0.5", commands, figures)}
     for key, value in (("held", setup), ("short", setup - SHORT * abs(setup))):
-        cases[key] = (data, ramp(data_half + value - gate_ramp / 2, gate_ramp, 0.5, 0), commands, ("final", "delay"))
+        cases[key] = (data, ramp(data_half + value - gate_ramp / 2, gate_ramp, 0.5, 0), commands, figures)
     values = simulate(tmp_path, "setup", cases, stop)
 
-    def works(key):
-        return values[f"{key}_final"] > 0.45 and 0 < values[f"{key}_delay"] <= 1.1 * values["relaxed_delay"]
+    def works(key, out):
+        delay = values[f"{key}_delay_{out}"]
+        return values[f"{key}_final_{out}"] > 0.45 and 0 < delay <= 1.1 * values[f"relaxed_delay_{out}"]
 
-    assert values["relaxed_final"] > 0.45
-    assert works("held"), f"setup {setup} ns at {SETUP_POINT} does not write D"
-    assert not works("short"), f"setup {setup} ns at {SETUP_POINT} still writes D {SHORT:.0%} shorter"
+    assert all(values[f"relaxed_final_{out}"] > 0.45 for out in OUTPUTS)
+    assert all(works("held", out) for out in OUTPUTS), f"setup {setup} ns at {SETUP_POINT} does not write D"
+    assert not all(works("short", out) for out in OUTPUTS), \
+        f"setup {setup} ns at {SETUP_POINT} still writes D {SHORT:.0%} shorter with both loads"
 
 
 def test_hold_of_d_falling(tmp_path):
@@ -95,7 +108,10 @@ def test_hold_of_d_falling(tmp_path):
     cases = {}
     for key, value in (("held", hold), ("short", hold - SHORT * abs(hold))):
         data = ramp(gate_half + value - data_ramp / 2, data_ramp, 0.5, 0)
-        cases[key] = (data, gate, ["meas tran lowest min v(q)"], ("lowest",))
+        cases[key] = (data, gate, [f"meas tran lowest_{out} min v({out})" for out in OUTPUTS],
+                      [f"lowest_{out}" for out in OUTPUTS])
     values = simulate(tmp_path, "hold", cases, gate_half + max(gate_ramp, data_ramp) / 2 + SETTLE_NS)
-    assert values["held_lowest"] >= 0.45, f"hold {hold} ns at {HOLD_POINT} lets Q leave its stored 1"
-    assert values["short_lowest"] < 0.45, f"hold {hold} ns at {HOLD_POINT} still keeps Q {SHORT:.0%} shorter"
+    assert all(values[f"held_lowest_{out}"] >= 0.45 for out in OUTPUTS), \
+        f"hold {hold} ns at {HOLD_POINT} lets Q leave its stored 1"
+    assert any(values[f"short_lowest_{out}"] < 0.45 for out in OUTPUTS), \
+        f"hold {hold} ns at {HOLD_POINT} still keeps Q {SHORT:.0%} shorter with both loads"

@@ -65,22 +65,6 @@ def test_slowest_needs_a_state():
         tables.slowest([], 0, 0)
 
 
-def test_index_inside_the_grid():
-    values = grid.slews()
-    assert grid.check_index(values, 6, "slew") == values[6]
-    for index in (7, -1):
-        with pytest.raises(IndexError):
-            grid.check_index(values, index, "slew")
-
-
-def test_entry_past_the_table_fails():
-    table = Table([1.0, 2.0], [0.1, 0.2], [[1.0, 2.0], [3.0, 4.0]])
-    assert tables.entry(table, 1, 0) == 3.0
-    for point in ((2, 0), (0, 2), (-1, 0)):
-        with pytest.raises(IndexError):
-            tables.entry(table, *point)
-
-
 def test_geometric_grid():
     values = grid.geometric(1.0, 2000.0)
     assert values[0] == 1.0 and values[-1] == 2000.0 and len(values) == 7
