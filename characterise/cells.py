@@ -104,6 +104,14 @@ CELLS = {
         arcs=[ArcSpec("A", "Y", "negative_unate")],
         footprint="sky130_dc_sc_lv__inv",
     ),
+    "sky130_dc_sc_lv__schmittinv_1": CellSpec(
+        name="sky130_dc_sc_lv__schmittinv_1",
+        ports=["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+        inputs=["A"],
+        outputs={"Y": "(!A)"},
+        arcs=[ArcSpec("A", "Y", "negative_unate")],
+        footprint="sky130_dc_sc_lv__schmittinv",
+    ),
     "sky130_dc_sc_lv__dlxtp_1": CellSpec(
         name="sky130_dc_sc_lv__dlxtp_1",
         ports=["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"],
