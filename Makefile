@@ -1,7 +1,7 @@
 VENV ?= .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 BUILD := build
-CELLS := sky130_dc_sc_lv__inv_1 sky130_dc_sc_lv__dlxtp_1 sky130_dc_sc_lv__dfxtp_1 sky130_dc_sc_lv__tapvpwrvgnd_1
+CELLS := sky130_dc_sc_lv__inv_1 sky130_dc_sc_lv__dlxtp_1 sky130_dc_sc_lv__dfxtp_1 sky130_dc_sc_lv__schmittinv_1 sky130_dc_sc_lv__tapvpwrvgnd_1
 # the tap cell has no logic and no Liberty entry
 CHARACTERISED := $(filter-out sky130_dc_sc_lv__tapvpwrvgnd_1,$(CELLS))
 CORNERS := tt_025C_0v50 ss_025C_0v50

@@ -9,8 +9,8 @@ the tap cell, so logic cells hold no tap (a separate-tap policy). Cells are
 named as in the kit, ``sky130_dc_sc_lv__<function>_<drive>``, and use the kit's
 pin names (A, Y, VPWR, VGND, VPB, VNB and so on).
 
-At this stage inv_1, the latch dlxtp_1, the flip-flop dfxtp_1 and the tap cell
-are drawn.
+At this stage inv_1, the latch dlxtp_1, the flip-flop dfxtp_1, the Schmitt
+inverter schmittinv_1 and the tap cell are drawn.
 
 All dimensions in this manual are in micrometres.
 
@@ -299,6 +299,12 @@ Cells
      - 0.42
      - 0.67
      - CORE
+   * - sky130_dc_sc_lv__schmittinv_1
+     - 10
+     - 4.80 by 3.33
+     - 0.74
+     - 1.12
+     - CORE
    * - sky130_dc_sc_lv__tapvpwrvgnd_1
      - 1
      - 0.48 by 3.33
@@ -395,9 +401,47 @@ commit that adds the flop gives 15.15 fF of wiring capacitance.
      - C14
      - T1 to T7
 
-The rest of the first release (schmittinv_1, inv_2, buf_2, conb_1, fill_1,
-fill_2, dfrtp_1 and edfxtp_1) is not drawn yet and stands in
-the pending list, signoff/pending.
+The Schmitt inverter schmittinv_1 takes 10 sites. Its fingers are as wide as
+the template allows, 0.74 for the nfets and 1.12 for the pfets, so the poly
+contacts have room only in one row at y 1.48, inside the template's npc band.
+The pfet strip holds all seven pfet fingers: a feedback finger at its left
+end, the four input fingers in the middle and two feedback fingers at its
+right end. The nfet input stack lies in a strip under the pfet input fingers,
+and the four input gates run through both strips and are joined by a poly
+bar under the contact row. The three nfet feedback fingers lie in a second
+nfet strip to the right, 0.09 off the contact pitch, where no pfet is drawn.
+Their gates rise above the nfet diffusion and meet the two right pfet feedback
+gates in a poly bar above the contact row, and that poly carries the contact
+of Y under the Y pin.
+
+The output contacts of both rows are joined by li1 along the contact row. The
+left pfet VGND contact is joined to the other pfet VGND contact by met1 on
+track T6, because li1 down its own column would pass too close to the left
+feedback gate's contact. The left feedback gate reaches Y on track T5, which
+also joins the output contacts to the Y pin. NMID runs on T1, A from its poly
+contact to the A pin on T2 and PMID on T7. The router reaches A on T1 and T2
+and Y on T4 to T7. The sign-off pex check of the commit that adds the
+Schmitt inverter's layout gives 8.011 fF of wiring capacitance.
+
+.. list-table:: Pins of schmittinv_1
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Column
+     - Tracks
+   * - A
+     - input
+     - C0
+     - T1 to T2
+   * - Y
+     - output
+     - C8
+     - T4 to T7
+
+The rest of the first release (inv_2, buf_2, conb_1, fill_1, fill_2, dfrtp_1
+and edfxtp_1) is not drawn yet and stands in the pending list,
+signoff/pending.
 
 
 Sequential cells

@@ -13,6 +13,7 @@ FAMILIES = {
     "sky130_dc_sc_lv__inv_1": "cells.inv.layout",
     "sky130_dc_sc_lv__dlxtp_1": "cells.dlxtp.layout",
     "sky130_dc_sc_lv__dfxtp_1": "cells.dfxtp.layout",
+    "sky130_dc_sc_lv__schmittinv_1": "cells.schmittinv.layout",
     "sky130_dc_sc_lv__tapvpwrvgnd_1": "cells.tap.layout",
 }
 TAPS = {"sky130_dc_sc_lv__tapvpwrvgnd_1"}
