@@ -409,12 +409,12 @@ end, the four input fingers in the middle and two feedback fingers at its
 right end. The nfet input stack lies in a strip under the pfet input fingers,
 and the four input gates run through both strips and are joined by a poly
 bar under the contact row. The three nfet feedback fingers lie in a second
-nfet strip to the right, 0.09 off the contact pitch, where no pfet is drawn.
+nfet strip to the right, 0.09 left of the contact pitch, where no pfet is drawn.
 Their gates rise above the nfet diffusion and meet the two right pfet feedback
 gates in a poly bar above the contact row, and that poly carries the contact
 of Y under the Y pin.
 
-The output contacts of both rows are joined by li1 along the contact row. The
+The nfet and pfet output contacts are joined by li1 along the contact row. The
 left pfet VGND contact is joined to the other pfet VGND contact by met1 on
 track T6, because li1 down its own column would pass too close to the left
 feedback gate's contact. The left feedback gate reaches Y on track T5, which
