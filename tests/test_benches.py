@@ -1,3 +1,5 @@
+import math
+import operator
 import re
 import subprocess
 from pathlib import Path
@@ -134,3 +136,172 @@ def test_phases_swapped(tmp_path):
 def test_vmin_stops_at_the_first_failure(tmp_path, threshold, supply):
     figures = simulate(tmp_path, "vmin_dfxtp_1", SUPPLIED.format(threshold=threshold))
     assert figures["supply_mv"] == supply
+
+
+# a bistable stand-in for the Schmitt inverter: Y is pulled towards high and low with strengths that grow
+# exponentially on either side of a threshold in A (linearly beyond e^30, so Newton steps stay finite), and
+# the threshold moves from centre - span / 2 to centre + span / 2 as Y goes from 0 to VPWR. with low at 0 and
+# high at VPWR its DC curve is A = threshold + width * atanh(1 - 2 Y / VPWR), whose turning points are the
+# trip points that trip_points() gives. direction -1 makes it a buffer, and dip lowers the threshold
+# around Y at half the supply, which breaks the rise of the curve in two
+SCHMITT = """.subckt sky130_dc_sc_lv__schmittinv_1 A VGND VNB VPB VPWR Y
+.func grow(x) {{x < 30 ? exp(x) : exp(30) * (x - 29)}}
+.func bump(x) {{exp(-x * x)}}
+bover over 0 v = ({direction}) * (v(A) - ({centre}) - ({span}) * (v(Y) / v(VPWR) - 0.5)
++ + ({dip}) * bump((v(Y) / v(VPWR) - 0.5) / 0.02)) / ({width})
+bdrive 0 Y i = 1n * (grow(-v(over)) * (({high}) - v(Y)) - grow(v(over)) * (v(Y) - ({low})))
+.ends
+"""
+
+# an output that falls at 0.25 V, rises at 0.3 V and falls again at 0.4 V as A rises
+CHATTER = """.subckt sky130_dc_sc_lv__schmittinv_1 A VGND VNB VPB VPWR Y
+bdrive 0 Y i = 1n * (v(VPWR) * (1 - (tanh((v(A) - 0.25) / 0.005) - tanh((v(A) - 0.3) / 0.005)) / 2 - (1 + tanh((v(A) - 0.4) / 0.005)) / 2) - v(Y))
+.ends
+"""
+
+# inverters behind a threshold at half the supply, with linear output edges of known length
+EDGE = """.subckt {cell} A VGND VNB VPB VPWR Y
+asense [A] [level] sense
+.model sense adc_bridge(in_low=0.25 in_high=0.25)
+ainvert level inverse invert
+.model invert d_inverter
+aout [inverse] [Y] drive
+.model drive dac_bridge(out_low=0 out_high={high} t_rise={rise} t_fall={fall})
+.ends
+"""
+
+
+def schmitt(low="0", high="v(VPWR)", centre="0.28", span="0.14", width="0.01", direction="1", dip="0"):
+    return SCHMITT.format(low=low, high=high, centre=centre, span=span, width=width, direction=direction, dip=dip)
+
+
+def trip_points(centre, span, width):
+    """Turning points of the stand-in's DC curve: A = centre - span * u / 2 + width * atanh(u), u = 1 - 2 Y / VPWR."""
+    turn = math.sqrt(1 - 2 * width / span)
+    offset = span * turn / 2 - width * math.atanh(turn)
+    return centre + offset, centre - offset
+
+
+def edges(schmitt_edges, inv_edges, high=0.5):
+    cells = [("sky130_dc_sc_lv__schmittinv_1", schmitt_edges), ("sky130_dc_sc_lv__inv_1", inv_edges)]
+    return "".join(EDGE.format(cell=cell, high=high, rise=rise, fall=fall) for cell, (rise, fall) in cells)
+
+
+@pytest.mark.parametrize("centre, span", [(0.28, 0.14), (0.22, 0.2)])
+def test_schmitt_known_trip_points(tmp_path, centre, span):
+    figures = simulate(tmp_path, "schmitt", schmitt(centre=centre, span=span))
+    rise, fall = trip_points(centre, span, 0.01)
+    assert figures["rise_mv"] == pytest.approx(rise * 1000, abs=0.1)
+    assert figures["fall_mv"] == pytest.approx(fall * 1000, abs=0.1)
+    assert figures["hysteresis_mv"] == pytest.approx((rise - fall) * 1000, abs=0.2)
+
+
+def test_schmitt_without_hysteresis(tmp_path):
+    figures = simulate(tmp_path, "schmitt", schmitt(span="0"))
+    assert abs(figures["hysteresis_mv"]) < 0.3
+
+
+@pytest.mark.parametrize("low, measured", [("0.045", True), ("0.055", False)])
+def test_schmitt_low_level_just_past_ten_percent(tmp_path, low, measured):
+    figures = simulate(tmp_path, "schmitt", schmitt(low=low))
+    assert ("hysteresis_mv" in figures) == measured
+
+
+@pytest.mark.parametrize("cell", [schmitt(low="v(VPWR)"), schmitt(direction="-1"), CHATTER],
+                         ids=["stuck", "non_inverting", "chatter"])
+def test_schmitt_prints_nothing_it_cannot_measure(tmp_path, cell):
+    figures = simulate(tmp_path, "schmitt", cell)
+    assert not {"rise_mv", "fall_mv", "hysteresis_mv"} & figures.keys()
+
+
+@pytest.mark.parametrize("schmitt_edges, inv_edges, fall_ratio, rise_ratio", [
+    (("100n", "120n"), ("400n", "300n"), 0.4, 0.25),
+    (("500n", "450n"), ("400n", "300n"), 1.5, 1.25),
+], ids=["schmitt_faster", "schmitt_slower"])
+def test_edge_ratios(tmp_path, schmitt_edges, inv_edges, fall_ratio, rise_ratio):
+    figures = simulate(tmp_path, "schmitt_edge", edges(schmitt_edges, inv_edges))
+    # a linear edge spends 60% of its length between 20 and 80%
+    assert figures["schmitt_fall_ns"] == pytest.approx(0.6 * float(schmitt_edges[1][:-1]), abs=2)
+    assert figures["inv_rise_ns"] == pytest.approx(0.6 * float(inv_edges[0][:-1]), abs=2)
+    assert figures["fall_ratio"] == pytest.approx(fall_ratio, rel=0.02)
+    assert figures["rise_ratio"] == pytest.approx(rise_ratio, rel=0.02)
+
+
+def test_edge_prints_nothing_it_cannot_measure(tmp_path):
+    stuck = EDGE.format(cell="sky130_dc_sc_lv__schmittinv_1", high=0.5, rise="100n", fall="100n").replace(
+        "asense [A]", "asense [VGND]")
+    inverter = EDGE.format(cell="sky130_dc_sc_lv__inv_1", high=0.5, rise="400n", fall="300n")
+    figures = simulate(tmp_path, "schmitt_edge", stuck + inverter)
+    assert not {"fall_ratio", "rise_ratio"} & figures.keys()
+
+
+@pytest.mark.parametrize("high, measured", [(0.455, True), (0.445, False)])
+def test_edge_high_level_just_past_ten_percent(tmp_path, high, measured):
+    figures = simulate(tmp_path, "schmitt_edge", edges(("100n", "120n"), ("400n", "300n"), high=high))
+    assert ({"fall_ratio", "rise_ratio"} <= figures.keys()) == measured
+
+
+# span and width scale with the supply, and so does the hysteresis
+SCALED = {"centre": "0.5 * v(VPWR)", "span": "0.28 * v(VPWR)", "width": "0.02 * v(VPWR)"}
+SCALED_SHARE = operator.sub(*trip_points(0.5, 0.28, 0.02))
+
+
+@pytest.mark.parametrize("threshold, supply", [(0.295, 300), (0.305, 310)])
+def test_vmin_schmitt_function_fails_below(tmp_path, threshold, supply):
+    cell = schmitt(high=f"v(VPWR) * (v(VPWR) > {threshold} ? 1 : 0.85)", **SCALED)
+    figures = simulate(tmp_path, "vmin_schmittinv_1", cell)
+    assert figures["supply_mv"] == supply
+    assert figures["hysteresis_mv"] == pytest.approx(SCALED_SHARE * supply, rel=0.02)
+
+
+@pytest.mark.parametrize("threshold, supply", [(0.295, 300), (0.305, 310)])
+def test_vmin_schmitt_hysteresis_vanishes_below(tmp_path, threshold, supply):
+    cell = schmitt(**{**SCALED, "span": f"(v(VPWR) > {threshold} ? 0.28 * v(VPWR) : 0)"})
+    figures = simulate(tmp_path, "vmin_schmittinv_1", cell)
+    assert figures["supply_mv"] == supply
+
+
+def test_vmin_schmitt_down_to_the_last_step(tmp_path):
+    figures = simulate(tmp_path, "vmin_schmittinv_1", schmitt(**SCALED))
+    assert figures["supply_mv"] == 10
+    assert figures["hysteresis_mv"] == pytest.approx(SCALED_SHARE * 10, rel=0.02)
+
+
+def test_vmin_schmitt_stops_at_the_first_gap(tmp_path):
+    # no hysteresis from 300 to 350 mV; the run below it does not count
+    cell = schmitt(**{**SCALED, "span": "(v(VPWR) > 0.355 || v(VPWR) < 0.295 ? 0.28 * v(VPWR) : 0)"})
+    figures = simulate(tmp_path, "vmin_schmittinv_1", cell)
+    assert figures["supply_mv"] == 360
+
+
+# a span and width giving 1.1 mV of hysteresis above the threshold and 0.9 mV below it
+SMALL = "(v(VPWR) > {threshold} ? {above} : {below})"
+SMALL_SHARE = operator.sub(*trip_points(0, 1, 0.25))
+
+
+@pytest.mark.parametrize("threshold, supply", [(0.295, 300), (0.305, 310)])
+def test_vmin_schmitt_hysteresis_just_past_one_millivolt(tmp_path, threshold, supply):
+    spans = [hysteresis / SMALL_SHARE for hysteresis in (1.1e-3, 0.9e-3)]
+    span = SMALL.format(threshold=threshold, above=f"{spans[0]:.6g}", below=f"{spans[1]:.6g}")
+    width = SMALL.format(threshold=threshold, above=f"{spans[0] / 4:.6g}", below=f"{spans[1] / 4:.6g}")
+    figures = simulate(tmp_path, "vmin_schmittinv_1", schmitt(centre="0.5 * v(VPWR)", span=span, width=width))
+    assert figures["supply_mv"] == supply
+    assert figures["hysteresis_mv"] == pytest.approx(1.1, abs=0.02)
+
+
+def test_vmin_schmitt_fails_at_the_full_supply(tmp_path):
+    figures = simulate(tmp_path, "vmin_schmittinv_1", schmitt(span="0", centre="0.5 * v(VPWR)"))
+    assert figures["supply_mv"] == 1000
+    assert figures["hysteresis_mv"] == 0
+
+
+@pytest.mark.parametrize("change", [{"width": "0.0005 * v(VPWR)"}, {"dip": "0.03 * v(VPWR)"}],
+                         ids=["turning_point_outside_the_sweep", "broken_rise"])
+def test_vmin_schmitt_curve_without_two_turning_points(tmp_path, change):
+    figures = simulate(tmp_path, "vmin_schmittinv_1", schmitt(**{**SCALED, **change}))
+    assert figures["supply_mv"] == 1000
+
+
+def test_vmin_schmitt_without_its_shared_part(tmp_path):
+    figures = simulate(tmp_path, "vmin_schmittinv_1", schmitt(**SCALED), root=tmp_path)
+    assert "supply_mv" not in figures
