@@ -15,15 +15,16 @@ NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 # finger counts of MN1 MN2 MN3 and MP1 MP2 MP3, nfet fingers 0.74 and pfet fingers 1.12
-CHOSEN = (1, 3, 3, 2, 2, 3)
+CHOSEN = (1, 3, 5, 2, 2, 4)
 CANDIDATES = [
     (1, 1, 1, 1, 1, 1),
     (1, 2, 3, 1, 1, 2),
-    (1, 2, 3, 2, 2, 3),
-    (2, 2, 4, 2, 2, 3),
-    (1, 3, 3, 2, 2, 2),
+    (2, 4, 5, 3, 3, 4),
+    (1, 3, 3, 2, 2, 3),
+    (1, 3, 6, 2, 2, 5),
     CHOSEN,
 ]
+SPREAD = [(1, 3, 3, 2, 2, 3), CHOSEN]
 SAMPLES = 30
 FIGURES = ("trip_rise", "trip_fall", "schmitt_fall", "inv_fall", "schmitt_rise", "inv_rise", "delay_fall", "delay_rise")
 
@@ -50,14 +51,15 @@ def cell(counts, feedback=True):
 
 
 def deck(counts, corner, feedback=True, edges=True):
-    # trip points on a 2 ms triangle; edges under a 2 us (20 to 80%) ramp with 2.321 fF;
-    # delays from a 1 ns step into 0.5 fF
+    # trip points on a triangle of 20 s each way, slow enough to give the static trip points
+    # within 0.1 mV; edges under a 2 us (20 to 80%) ramp with 2.321 fF; delays from a 1 ns
+    # step into 0.5 fF
     lines = [
         "* schmitt sizing",
         f".lib {MODELS} {corner}",
         cell(counts, feedback),
         "vp vp 0 0.5",
-        "va a 0 pwl(0 0 2m 0.5 4m 0)",
+        "va a 0 pwl(0 0 20 0.5 40 0)",
         "x0 a 0 0 vp vp y schmitt",
     ]
     if edges:
@@ -73,7 +75,7 @@ def deck(counts, corner, feedback=True, edges=True):
         ]
     lines += [
         ".control",
-        "tran 1u 4m",
+        "tran 4m 40 0 4m",
         "meas tran trip_rise find v(a) when v(y)=0.25 fall=1",
         "meas tran trip_fall find v(a) when v(y)=0.25 rise=1",
     ]
@@ -118,9 +120,10 @@ def row(counts, corner, values):
 def main():
     jobs = [(counts, corner, True) for counts in CANDIDATES for corner in ("tt", "ss")]
     jobs += [(CHOSEN, corner, False) for corner in ("tt", "ss")]
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(5) as pool:
         results = list(pool.map(lambda job: run(deck(job[0], job[1], job[2])), jobs))
-        samples = list(pool.map(lambda seed: run(deck(CHOSEN, "tt_mm", edges=False), seed), range(1, SAMPLES + 1)))
+        samples = {counts: list(pool.map(lambda seed: run(deck(counts, "tt_mm", edges=False), seed), range(1, SAMPLES + 1)))
+                   for counts in SPREAD}
 
     print(__doc__.split(": ", 1)[1])
     print("fingers of MN1 MN2 MN3 MP1 MP2 MP3 (nfet 0.74, pfet 1.12); trips and hysteresis in mV; edge ratios against inv_1"
@@ -128,9 +131,11 @@ def main():
     print(f"{'fingers':12} {'cor':3} {'rise':>6} {'fall':>6} {'hyst':>6} {'edge f':>6} {'edge r':>6} {'t rise':>7} {'t fall':>7} {'ratio':>5}")
     for (counts, corner, feedback), values in zip(jobs, results):
         print(row(counts, corner, values) + ("" if feedback else "  without MN3 and MP3"))
-    spread = [(values["trip_rise"] - values["trip_fall"]) * 1000 for values in samples]
-    print(f"{' '.join(map(str, CHOSEN))}: {SAMPLES} mismatch samples at tt (seeds 1 to {SAMPLES}): mean {statistics.mean(spread):.1f} mV,"
-          f" sigma {statistics.stdev(spread):.1f} mV, least {min(spread):.1f} mV")
+    for counts in SPREAD:
+        spread = [(values["trip_rise"] - values["trip_fall"]) * 1000 for values in samples[counts]]
+        sigma = statistics.stdev(spread)
+        print(f"{' '.join(map(str, counts))}: {SAMPLES} mismatch samples at tt (seeds 1 to {SAMPLES}): mean {statistics.mean(spread):.1f} mV,"
+              f" sigma {sigma:.1f} mV, least {min(spread):.1f} mV, 100 mV plus 4 sigma {100 + 4 * sigma:.1f} mV")
     return 0
 
 
