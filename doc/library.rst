@@ -300,8 +300,8 @@ Cells
      - 0.67
      - CORE
    * - sky130_dc_sc_lv__schmittinv_1
-     - 10
-     - 4.80 by 3.33
+     - 11
+     - 5.28 by 3.33
      - 0.74
      - 1.12
      - CORE
@@ -401,27 +401,36 @@ commit that adds the flop gives 15.15 fF of wiring capacitance.
      - C14
      - T1 to T7
 
-The Schmitt inverter schmittinv_1 takes 10 sites. Its fingers are as wide as
+The Schmitt inverter schmittinv_1 takes 11 sites. Its fingers are as wide as
 the template allows, 0.74 for the nfets and 1.12 for the pfets, so the poly
 contacts have room only in one row at y 1.48, inside the template's npc band.
-The pfet strip holds all seven pfet fingers: a feedback finger at its left
-end, the four input fingers in the middle and two feedback fingers at its
-right end. The nfet input stack lies in a strip under the pfet input fingers,
-and the four input gates run through both strips and are joined by a poly
-bar under the contact row. The three nfet feedback fingers lie in a second
-nfet strip to the right, 0.09 left of the contact pitch, where no pfet is drawn.
-Their gates rise above the nfet diffusion and meet the two right pfet feedback
-gates in a poly bar above the contact row, and that poly carries the contact
-of Y under the Y pin.
+The pfet strip holds all eight pfet fingers, the four input fingers at its
+left end and the four feedback fingers at its right end. The nfet input stack
+lies in a strip under the pfet input fingers, and the four input gates run
+through both strips and are joined by a poly bar under the contact row. The
+five nfet feedback fingers lie in a second nfet strip to the right, 0.09 left
+of the contact pitch, and reach past the end of the pfet strip. Their gates
+rise above the nfet diffusion and meet the four pfet feedback gates in a poly
+bar above the contact row, which is contacted at x 2.86.
 
-The nfet and pfet output contacts are joined by li1 along the contact row. The
-left pfet VGND contact is joined to the other pfet VGND contact by met1 on
-track T6, because li1 down its own column would pass too close to the left
-feedback gate's contact. The left feedback gate reaches Y on track T5, which
-also joins the output contacts to the Y pin. NMID runs on T1, A from its poly
-contact to the A pin on T2 and PMID on T7. The router reaches A on T1 and T2
-and Y on T4 to T7. The sign-off pex check of the commit that adds the
-Schmitt inverter's layout gives 8.011 fF of wiring capacitance.
+The first pfet VGND contact is joined to the VGND rail by li1 that runs down
+between the nfet strips, and the second is joined to the first by met1 on
+track T6. The second and third nfet VPWR contacts rise to the VPWR rail by
+li1 beyond the end of the pfet strip, and the first, which lies under the
+pfet strip, is joined to the second on T2. The nfet and pfet output contacts
+are joined by li1 along the contact row, and a met1 line along the row carries
+Y over the VGND li1 to the contact of the feedback gates. NMID runs on T1 and
+PMID on T7.
+
+The A pin lies on column C1 over the poly contact of the input gates, and the
+Y pin on column C3 over the pfet output contact, so neither pin needs a met1
+line of its own. The nfet contacts under both pins keep only their lower
+licon, and the pfet VPWR contact over the A pin keeps one licon at y 2.835,
+which leaves room for the pins' li1 between the strips. The router reaches A
+and Y on tracks T3 to T6. The sign-off pex check of the commit that redraws
+the Schmitt inverter for five nfet and four pfet feedback fingers gives
+7.853 fF of wiring capacitance. In the netlist that ``make extract`` writes at
+that commit, the capacitors on net Y add up to 1.907 fF.
 
 .. list-table:: Pins of schmittinv_1
    :header-rows: 1
@@ -432,12 +441,12 @@ Schmitt inverter's layout gives 8.011 fF of wiring capacitance.
      - Tracks
    * - A
      - input
-     - C0
-     - T1 to T2
+     - C1
+     - T3 to T6
    * - Y
      - output
-     - C8
-     - T4 to T7
+     - C3
+     - T3 to T6
 
 The rest of the first release (inv_2, buf_2, conb_1, fill_1, fill_2, dfrtp_1
 and edfxtp_1) is not drawn yet and stands in the pending list,

@@ -83,7 +83,7 @@ def _extent(kind, width, bottom):
     return bottom, bottom + width
 
 
-def _strip(name, bottom, top, contacts, gates):
+def _strip(name, bottom, top, contacts, gates, rows=None):
     """Diffusion from the first to the last contact, gate poly with endcaps, licons and li1 on each contact."""
     cell = gdstk.Cell(name)
     _box(cell, "diff", contacts[0] - LICON / 2 - DIFF_LICON_END, bottom, contacts[-1] + LICON / 2 + DIFF_LICON_END, top)
@@ -92,8 +92,9 @@ def _strip(name, bottom, top, contacts, gates):
         corners = (x - t.GATE_LENGTH / 2, bottom - POLY_ENDCAP, x + t.GATE_LENGTH / 2, top + POLY_ENDCAP)
         _box(cell, "poly", *corners)
         pins[f"G{k}"] = _pin(f"G{k}", "poly", *corners)
-    centres = licon_stack(bottom, top, DIFF_LICON_SIDE)
+    stack = licon_stack(bottom, top, DIFF_LICON_SIDE)
     for k, x in enumerate(contacts):
+        centres = (rows or {}).get(x, stack)
         for y in centres:
             _box(cell, "licon1", x - LICON / 2, y - LICON / 2, x + LICON / 2, y + LICON / 2)
         corners = (x - LICON / 2, centres[0] - LICON / 2 - LI_LICON_END, x + LICON / 2, centres[-1] + LICON / 2 + LI_LICON_END)
@@ -119,14 +120,25 @@ def mos(kind, width, fingers=1, bottom=None):
     return _strip(name, bottom, top, contacts, gates)
 
 
-def chain(kind, width, contacts, gates, name):
+def chain(kind, width, contacts, gates, name, rows=None):
     """One diffusion strip with contacts and gates at the given x (um, cell coordinates).
 
     Gates next to each other without a contact between them share uncontacted
     diffusion. Poly is drawn over the diffusion with an endcap on each side; the
-    cell draws the stems and pads that join gates to their nets.
+    cell draws the stems and pads that join gates to their nets. rows maps a
+    contact's x to the y of its own licons, for a contact whose li1 must leave
+    room for a pin beside the strip.
     """
     bottom, top = _extent(kind, width, None)
+    for x, centres in (rows or {}).items():
+        if x not in contacts or not centres:
+            raise ValueError(f"{name}: licon rows given for {x}, which is no contact of the strip")
+        # an end contact has only 0.04 of diffusion beside it, so it needs 0.06 above and below
+        end = DIFF_LICON_SIDE if x in (min(contacts), max(contacts)) else DIFF_LICON_END
+        if min(centres) - LICON / 2 < bottom + end - 1e-9 or max(centres) + LICON / 2 > top - end + 1e-9:
+            raise ValueError(f"{name}: licons of the contact at {x} leave the diffusion's enclosure")
+        if any(b - a < LICON + LICON_SPACE - 1e-9 for a, b in zip(sorted(centres), sorted(centres)[1:])):
+            raise ValueError(f"{name}: licons of the contact at {x} are closer than the licon spacing")
     items = sorted([(x, "c") for x in contacts] + [(x, "g") for x in gates])
     if items[0][1] != "c" or items[-1][1] != "c":
         raise ValueError(f"{name}: a diffusion strip must start and end with a contact")
@@ -138,7 +150,7 @@ def chain(kind, width, contacts, gates, name):
             raise ValueError(f"{name}: gates at {x0} and {x1} are closer than the poly spacing")
         if k0 != k1 and gap < CONTACT_PITCH / 2 - 1e-9:
             raise ValueError(f"{name}: contact and gate at {x0} and {x1} are closer than {CONTACT_PITCH / 2}")
-    return _strip(f"{PREFIX}{name}", bottom, top, contacts, gates)
+    return _strip(f"{PREFIX}{name}", bottom, top, contacts, gates, rows)
 
 
 def poly_contact():

@@ -42,5 +42,5 @@ def test_schmittinv_lef(tmp_path):
     gds, lef = build.build("sky130_dc_sc_lv__schmittinv_1", tmp_path)
     text = lef.read_text()
     assert gds.is_file()
-    assert "  SIZE 4.800 BY 3.330 ;\n" in text
+    assert "  SIZE 5.280 BY 3.330 ;\n" in text
     assert re.search(r"PIN A\n    DIRECTION INPUT ;", text) and re.search(r"PIN Y\n    DIRECTION OUTPUT ;", text)

@@ -57,3 +57,36 @@ def test_chain_spacings_at_their_limits():
 def test_chain_just_past_its_limits_fails(contacts, gates, message):
     with pytest.raises(ValueError, match=message):
         devices.chain("nfet", 0.42, contacts, gates, "case_bad")
+
+
+PFET_CHAIN = ([0.3, 0.73, 1.16], [0.515, 0.945])
+
+
+@pytest.mark.parametrize("rows", [
+    {0.73: [2.835]},
+    {0.73: [1.965]},
+    {0.3: [2.815]},
+    {1.16: [1.985]},
+    {0.73: [2.0, 2.34]},
+])
+def test_chain_licon_rows_at_their_limits(rows):
+    # 0.04 of diffusion above and below an inner contact, 0.06 at an end contact
+    leaf = devices.chain("pfet", 1.12, *PFET_CHAIN, "case_rows_ok", rows)
+    (x, centres), = rows.items()
+    pin = leaf.template.pins()[f"C{PFET_CHAIN[0].index(x)}"].xy * t.UNIT
+    assert pin[0][1] == pytest.approx(min(centres) - devices.LICON / 2 - devices.LI_LICON_END)
+    assert pin[1][1] == pytest.approx(max(centres) + devices.LICON / 2 + devices.LI_LICON_END)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ({0.73: [2.84]}, "enclosure"),
+    ({0.73: [1.96]}, "enclosure"),
+    ({0.3: [2.82]}, "enclosure"),
+    ({1.16: [1.98]}, "enclosure"),
+    ({0.73: [2.0, 2.335]}, "licon spacing"),
+    ({0.5: [2.4]}, "no contact"),
+    ({0.73: []}, "no contact"),
+])
+def test_chain_licon_rows_just_past_their_limits_fail(rows, message):
+    with pytest.raises(ValueError, match=message):
+        devices.chain("pfet", 1.12, *PFET_CHAIN, "case_rows_bad", rows)
