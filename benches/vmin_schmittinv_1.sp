@@ -27,6 +27,7 @@ let least = 1
 let held = 0
 let points = 200
 let k = 0
+let invalid = 0
 
 while k lt steps
   let level = floor(top * 100 + 0.5 - k) / 100
@@ -42,6 +43,10 @@ while k lt steps
 
   alter vsup dc = 0
   .include $ROOT/benches/schmitt_curve.inc
+  if invalid
+    echo "vmin_schmittinv_1: the DC curve did not settle at $&level V, which counts as a failing supply"
+    break
+  end
   if hysteresis lt 1m
     break
   end

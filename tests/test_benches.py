@@ -305,3 +305,26 @@ def test_vmin_schmitt_curve_without_two_turning_points(tmp_path, change):
 def test_vmin_schmitt_without_its_shared_part(tmp_path):
     figures = simulate(tmp_path, "vmin_schmittinv_1", schmitt(**SCALED), root=tmp_path)
     assert "supply_mv" not in figures
+
+
+# the stand-in lets go of Y and a picoampere flows into it, so the servo puts A far outside the rails
+LEAK = "bleak 0 Y i = ({where}) ? 1p : 0\n.ends"
+LOOSE = "bdrive 0 Y i = (({where}) ? 0 : 1n) * ("
+
+
+def loose(cell, where):
+    return cell.replace("bdrive 0 Y i = 1n * (", LOOSE.format(where=where)).replace(".ends", LEAK.format(where=where))
+
+
+@pytest.mark.parametrize("threshold, supply", [(0.295, 300), (0.305, 310)])
+def test_vmin_schmitt_curve_that_never_settles_below(tmp_path, threshold, supply):
+    cell = loose(schmitt(**SCALED), f"v(VPWR) < {threshold}")
+    figures = simulate(tmp_path, "vmin_schmittinv_1", cell)
+    assert figures["supply_mv"] == supply
+
+
+def test_vmin_schmitt_curve_that_settles_on_the_shifted_grid(tmp_path):
+    # Y at half the supply is a point of the first sweep and not of the second
+    cell = loose(schmitt(**SCALED), "abs(v(Y) - 0.5 * v(VPWR)) < 0.0005 * v(VPWR)")
+    figures = simulate(tmp_path, "vmin_schmittinv_1", cell)
+    assert figures["supply_mv"] == 10

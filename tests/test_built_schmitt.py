@@ -49,11 +49,13 @@ def dc_curve(folder):
         include,
         'echo "result rising_trip $&rising_trip"',
         'echo "result falling_trip $&falling_trip"',
+        'echo "result invalid $&invalid"',
         ".endc",
         ".end",
         "",
     ])
-    values, _ = ngspice.run(deck, folder, "curve", ["rising_trip", "falling_trip"])
+    values, _ = ngspice.run(deck, folder, "curve", ["rising_trip", "falling_trip", "invalid"])
+    assert values["invalid"] == 0, f"the DC curve did not settle; see {folder}"
     assert values["rising_trip"] > values["falling_trip"] > 0, f"the DC curve shows no hysteresis; see {folder}"
     return values["rising_trip"] * 1000, values["falling_trip"] * 1000
 
