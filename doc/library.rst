@@ -562,7 +562,7 @@ at how many table points the larger load gives the greater value, and the
 largest excess. It also fails when a cell breaks the rise and fall rule of
 section Devices and sizing. The run that characterised the committed Liberty
 (``make liberty`` on 8 cores, on the netlists extracted from the commit that
-adds dfxtp_1) gave the figures below, in CPU seconds. Figures of the same job
+adds the views of schmittinv_1) gave the figures below, in CPU seconds. Figures of the same job
 vary by up to a third between runs on a loaded machine.
 
 .. list-table:: Characterisation cost
@@ -576,103 +576,114 @@ vary by up to a third between runs on a loaded machine.
    * - inv_1
      - pin capacitance and leakage
      - 2
-     - 11.7
+     - 10.3
      - 11.3
    * - inv_1
      - A to Y tables
      - 98
-     - 17.3
-     - 16.0
+     - 16.4
+     - 16.5
+   * - schmittinv_1
+     - pin capacitance and leakage
+     - 2
+     - 8.0
+     - 10.9
+   * - schmittinv_1
+     - A to Y tables
+     - 98
+     - 37.6
+     - 35.3
    * - dlxtp_1
      - pin capacitance and leakage
      - 10
-     - 14.8
-     - 14.4
+     - 13.3
+     - 11.8
    * - dlxtp_1
      - D to Q tables
      - 98
-     - 35.9
-     - 34.9
+     - 37.8
+     - 34.7
    * - dlxtp_1
      - GATE to Q tables
      - 98
-     - 44.9
-     - 41.7
+     - 39.0
+     - 42.7
    * - dlxtp_1
      - setup, 0.5 fF
      - 197 (tt), 199 (ss)
-     - 46.4
-     - 50.3
+     - 39.3
+     - 37.4
    * - dlxtp_1
      - setup, 50 fF
      - 237 (tt), 250 (ss)
-     - 66.0
-     - 77.8
+     - 58.8
+     - 68.5
    * - dlxtp_1
      - hold, 0.5 fF
      - 198 (tt), 192 (ss)
-     - 42.6
-     - 38.6
+     - 34.3
+     - 40.3
    * - dlxtp_1
      - hold, 50 fF
      - 224 (tt), 236 (ss)
-     - 55.0
-     - 69.2
+     - 50.5
+     - 64.9
    * - dlxtp_1
      - pulse width
      - 62 (tt), 56 (ss)
-     - 30.2
-     - 30.5
+     - 32.0
+     - 26.8
    * - dlxtp_1
      - input pin energy
      - 56
-     - 31.7
-     - 37.1
+     - 27.8
+     - 24.8
    * - dfxtp_1
      - pin capacitance and leakage
      - 12
-     - 18.6
-     - 20.6
+     - 17.3
+     - 18.2
    * - dfxtp_1
      - CLK to Q tables
      - 98
-     - 88.0
-     - 99.2
+     - 88.1
+     - 95.8
    * - dfxtp_1
      - setup, 0.5 fF
      - 215 (tt), 220 (ss)
-     - 142.1
-     - 178.3
+     - 124.0
+     - 157.5
    * - dfxtp_1
      - setup, 50 fF
      - 247 (tt), 256 (ss)
-     - 192.2
-     - 206.7
+     - 155.6
+     - 175.9
    * - dfxtp_1
      - hold, 0.5 fF
      - 195 (tt), 196 (ss)
-     - 126.2
-     - 139.0
+     - 104.2
+     - 113.9
    * - dfxtp_1
      - hold, 50 fF
      - 230 (tt), 238 (ss)
-     - 171.8
-     - 194.6
+     - 136.8
+     - 163.0
    * - dfxtp_1
      - pulse width
      - 127 (tt), 116 (ss)
-     - 123.2
-     - 122.2
+     - 105.2
+     - 117.3
    * - dfxtp_1
      - input pin energy
      - 84
-     - 93.1
-     - 103.1
+     - 86.5
+     - 89.4
 
-In all, 38 model loads and 5003 transients took 2837 CPU s, 427 s on 8
-workers, projected to 1419 s on two cores. This is over the characterisation
-budget of 2,500 CPU s, and the excess stands in the pending list. The flop's setup and hold at 50 fF take 765 CPU s of it, and they cannot
-be dropped (section Flop characterisation).
+In all, 42 model loads and 5203 transients took 2580 CPU s, 371 s on 8
+workers, projected to 1291 s on two cores. This is over the characterisation
+budget of 2,500 CPU s, and the excess stands in the pending list. The flop's
+setup and hold at 50 fF take 631 CPU s of it, and they cannot be dropped
+(section Flop characterisation).
 
 The tap cell has no Liberty entry, as the kit describes its tap cells in LEF
 only (CLASS CORE WELLTAP), and its Verilog model declares its supply ports and
@@ -1026,6 +1037,179 @@ schematic and layout, and turns overlap_dfxtp_1 from 0 errors to 89 at tt and
 146 ns (tt) and 572 ns (ss) on a falling 1.25 us ramp, and the faulted flop
 still gives 0 errors, so the flop tolerates at least that much lag of its
 slave (design review record, finding T1).
+
+Schmitt inverter
+~~~~~~~~~~~~~~~~
+
+schmittinv_1 is the six-transistor Schmitt inverter. Each stack is two series
+devices, and a feedback device from Y to each middle node moves the trip point
+in the direction of the last output: MN3 lifts NMID towards VPWR while Y is
+high and MP3 pulls PMID towards VGND while Y is low.
+
+.. list-table:: Devices of schmittinv_1, L 0.15
+   :header-rows: 1
+
+   * - Device
+     - Drain, gate, source
+     - Fingers
+     - Width
+   * - MN1
+     - NMID, A, VGND
+     - 1
+     - 0.74
+   * - MN2
+     - Y, A, NMID
+     - 3
+     - 2.22
+   * - MN3
+     - VPWR, Y, NMID
+     - 5
+     - 3.70
+   * - MP1
+     - PMID, A, VPWR
+     - 2
+     - 2.24
+   * - MP2
+     - Y, A, PMID
+     - 2
+     - 2.24
+   * - MP3
+     - VGND, Y, PMID
+     - 4
+     - 4.48
+
+The sizes come from a sizing study on the schematic (``python
+studies/schmitt_sizing.py``, whose output is committed beside it). It steps
+the finger counts at the widest fingers of the template and measures the
+static trip points, the output edges against inv_1 under a 2 us input ramp,
+the delays from a 1 ns step into 0.5 fF, and for two candidates the spread of
+30 mismatch samples at tt. Three things set the sizes.
+
+* The hysteresis grows with the ratio of each feedback device to the stack
+  device at its rail, MN3 to MN1 and MP3 to MP1. With ratios of 5 and 2 the
+  study gives 127.4 mV at tt with a sigma of 6.1 mV over 30 samples, so the
+  nominal value lies above 100 mV plus four sigma (124.3 mV). Ratios of 3 and
+  1.5 give 117.8 mV, and one of their 30 samples falls to 97.9 mV.
+* MP3 fights MP1 on every rising output edge, and the low-threshold nfet is
+  far stronger than the pfet at tt. A single MP1 left the rise 3.5 times
+  slower than the fall at tt, against the library's factor of 2, so MP1 and
+  MP2 have two fingers each and MN2 three.
+* The ss fall was meant to set the size (its edge row is below), but every
+  feedback finger adds gate capacitance to Y. The feedback pair of 8.18 of
+  gate width, with the drains of MN2 and MP2 and 1.9 fF of wiring, loads Y
+  more than the 2.321 fF of the edge row.
+
+A trial ramp of 2 ms each way overstated the hysteresis by 13 mV at tt and
+30 mV at ss, because near a trip point the output moves slowly and the input
+goes on rising meanwhile. The benches therefore ramp the input over 20 s.
+
+Schmitt figures
+~~~~~~~~~~~~~~~
+
+The figures below are from the sign-off run of the commit that adds the
+Schmitt inverter's views, on its extracted netlist.
+
+.. list-table:: Figures of schmittinv_1
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Rising input trip point
+     - 345.7 mV
+     - 349.0 mV
+   * - Falling input trip point
+     - 218.0 mV
+     - 219.6 mV
+   * - Hysteresis (limit at least 100 mV)
+     - 127.7 mV
+     - 129.4 mV
+   * - Least supply, in 10 mV steps (limit at most 400 mV)
+     - 210 mV
+     - 240 mV
+   * - Hysteresis at that supply
+     - 18.4 mV
+     - 24.0 mV
+   * - Output fall, Schmitt and inv_1, 2 us input ramp, 2.321 fF
+     - 168.8 and 383.8 ns
+     - 365.4 and 393.4 ns
+   * - Output rise, Schmitt and inv_1, same ramp and load
+     - 211.6 and 586.6 ns
+     - 295.5 and 613.7 ns
+   * - Edge ratio, fall and rise (limit at most 0.6)
+     - 0.440 and 0.361
+     - 0.929 and 0.482
+   * - Pin capacitance of A
+     - 8.40 fF
+     - 8.04 fF
+
+Over 30 mismatch samples at tt the hysteresis ranged from 122.2 to 135.8 mV
+with a sigma of 2.88 mV, and the trip points themselves moved with sigmas of
+7.8 mV (rising) and 8.4 mV (falling), mostly together. The project's row
+schmitt_hysteresis_mismatch requires 100 mV in every sample. signoff's
+mismatch gives a smaller sigma than the study, which draws the kit's tt_mm
+models on the schematic (6.1 mV), so the study's figure is the one the sizing
+uses.
+
+The edge rows (schmitt_edge_fall and schmitt_edge_rise) compare the 20 to 80%
+output transition of the Schmitt inverter with that of inv_1 in one bench.
+Their limit of 0.6 lies below every ratio of the same stacks without the
+feedback pair (0.65 to 0.79 in the study), whose edge follows the input only
+through their gain. The ss fall is 0.929 and misses it, while the study's
+schematic gave 0.672, so the extracted junctions and wiring on Y cost most of
+the difference. A weaker feedback pair would make the edge faster and leave
+the hysteresis short of four sigma, so the row stands in the pending list.
+
+The input's 8.4 fF is about five times that of inv_1, because A drives 7.44
+of gate width.
+
+Schmitt characterisation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+schmittinv_1 is characterised like inv_1, with the library's thresholds. Its
+delays are measured from A at half the supply, which the input passes before
+it reaches either trip point (69% of the supply rising, 44% falling at tt), so
+every delay is positive and grows with the input slew by the time the input
+takes from 50% to its trip point: at 2.321 fF the fall delay is 126.9 ns at a
+1 ns slew and 1482 ns at 2 us at tt. The output transition is set by the
+cell's own drive once it trips, so it barely moves with the input slew: 81.6
+to 83.3 ns (fall) and 125.8 to 127.5 ns (rise) from 1 ns to 563.5 ns at tt,
+where inv_1's delay and transition follow its input. The rise is 1.67 times
+slower than the fall at tt and the fall 1.16 times slower than the rise at
+ss, at the fastest slew.
+
+Schmitt benches
+~~~~~~~~~~~~~~~
+
+schmitt ramps A from 0 to the supply in 20 s and back, with 2.321 fF on Y, and
+prints the input at which Y crosses half the supply on each ramp (rise_mv and
+fall_mv) and their difference (hysteresis_mv, the specification's row
+schmitt_hysteresis). Against a static DC curve of the schematic, 20 s ramps
+moved the trip points by under 0.1 mV. The same bench with 30 mismatch
+samples at tt is the project's row schmitt_hysteresis_mismatch.
+
+The second simulation (a test marked built) traces the DC curve of A against
+Y on the extracted netlist at tt. It holds Y with a voltage source and drives
+A from the current in that source through a 1e15 ohm servo, so A settles
+where Y draws no current. A against Y has two turning points, the falling and
+rising trip points, which must agree with the transient bench within 5 mV. A
+DC sweep of A itself is not used, because ngspice leaves the upper branch for
+the lower one as soon as the lower one appears. Where the servo leaves A
+outside the rails at a point of the sweep, the sweep is run again on a grid
+shifted by half a step (benches/schmitt_curve.inc).
+
+schmitt_edge drives inv_1 and schmittinv_1 from one input ramp of 2 us from
+20 to 80%, rising and falling, each with 2.321 fF, and prints both output
+transitions and their ratio for each edge.
+
+vmin_schmittinv_1 lowers the supply from 0.5 V in 10 mV steps. A supply
+passes when A at each rail gives Y within 10% of the opposite rail and the DC
+curve shows at least 1 mV of hysteresis; a curve that does not settle counts
+as a failing supply.
+
+The fault schmitt_feedback_open leaves the feedback pair out of the schematic
+and the layout alike. lvs passes on the faulted cell, and its hysteresis
+falls to nothing, which fails schmitt_hysteresis.
 
 Views
 -----
