@@ -321,8 +321,15 @@ except where a row names the schematic.
      - blocks sign-off
      - The edge row is judged for each edge at each corner, and the ss fall
        sets the size.
-     - The edge and mismatch rows of schmittinv_1. The Schmitt inverter is
-       not built yet, so this is not run yet.
+     - The edge and mismatch rows of schmittinv_1, in the sign-off run of
+       the commit that adds its views. The rows on the rise and on the tt
+       fall pass (0.361 and 0.482 rising, 0.440 falling at tt), and the ss
+       fall misses at 0.929, where the schematic gave 0.672. The feedback
+       pair that the mismatch row needs (100 mV in every sample) loads Y
+       with its gates, so the row stands in the pending list. The review's
+       hysteresis figures came from ramps fast enough to add 13 mV (tt) and
+       30 mV (ss) to the static value, which the benches now measure. The
+       mismatch row passes with a least sample of 122.2 mV.
    * - T4
      - The two-inverter phase generator overlaps its phases both low on
        every rising CLK edge and both high on every falling edge, and never

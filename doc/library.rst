@@ -1208,8 +1208,27 @@ curve shows at least 1 mV of hysteresis; a curve that does not settle counts
 as a failing supply.
 
 The fault schmitt_feedback_open leaves the feedback pair out of the schematic
-and the layout alike. lvs passes on the faulted cell, and its hysteresis
-falls to nothing, which fails schmitt_hysteresis.
+and the layout alike. lvs passes on the faulted cell, and in the sign-off
+run its hysteresis fell to 0.0006 mV at tt, which fails schmitt_hysteresis.
+
+.. list-table:: CPU seconds of the Schmitt inverter's benches in the sign-off run of the commit that adds its views
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU s
+   * - schmitt, with 30 mismatch samples
+     - 32
+     - 60.9
+   * - schmitt under the fault schmitt_feedback_open
+     - 2
+     - 2.3
+   * - schmitt_edge
+     - 2
+     - 4.4
+   * - vmin_schmittinv_1
+     - 2
+     - 75.0
 
 Views
 -----
