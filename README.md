@@ -55,6 +55,7 @@ labels on layer 0. The GDS is therefore written by the project's own gdstk expor
 | characterise/ | ngspice characteriser, Liberty and Verilog writers |
 | benches/ | specification benches, the tap cell's stated bench, and benches/cost.py, which prints the CPU seconds of each bench in a sign-off run |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
+| studies/ | sizing studies on schematics, each committed with its output (not run in CI) |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | unit tests; tests/cases holds inputs the project writes |
 | doc/ | library manual and design review record |
