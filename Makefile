@@ -6,6 +6,9 @@ CELLS := sky130_dc_sc_lv__inv_1 sky130_dc_sc_lv__dlxtp_1 sky130_dc_sc_lv__dfxtp_
 CHARACTERISED := $(filter-out sky130_dc_sc_lv__tapvpwrvgnd_1,$(CELLS))
 CORNERS := tt_025C_0v50 ss_025C_0v50
 CONFIG := signoff/sky130_dc_sc_lv.toml
+PLATFORM_DIR := $(BUILD)/platform/sky130dclv
+BLOCK_DIR := $(BUILD)/block
+BLOCK_THREADS ?= $(shell nproc)
 
 # each step prints its own wall time and the CPU seconds of the processes it ran;
 # times must run in the recipe's own shell, because a subshell counts no children
@@ -13,7 +16,7 @@ cpu_seconds = awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($$k, part, /[ms]/)
 timed = @start=$$(date +%s); $(2); status=$$?; record=$$(mktemp); times >$$record; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s, $$($(cpu_seconds) $$record) CPU s"; rm -f $$record; exit $$status
 
-.PHONY: all venv cells extract liberty views-update unit built-checks signoff pending test library clean
+.PHONY: all venv cells extract liberty views-update platform block unit built-checks signoff pending test library clean
 
 all: library
 
@@ -37,6 +40,18 @@ views-update: liberty
 	cp $(foreach corner,$(CORNERS),$(BUILD)/lib/sky130_dc_sc_lv__$(corner).lib) lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
+platform: cells
+	$(call timed,platform,$(PYTHON) -m block.platform --build $(BUILD) --out $(PLATFORM_DIR) $(CELLS))
+
+# the flow starts afresh on every run; its results, logs and reports stay in build/block
+block: platform
+	$(call timed,block,rm -rf $(BLOCK_DIR) && $(PYTHON) -m block.netlist $(BLOCK_DIR)/central_block.v && \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
+	BLOCK_HOME=$(abspath block) BLOCK_NETLIST=$(abspath $(BLOCK_DIR)/central_block.v) \
+	PLATFORM_DIR=$(abspath $(PLATFORM_DIR)) WORK_HOME=$(abspath $(BLOCK_DIR)) RESULTS_DIR=$(abspath $(BLOCK_DIR)) \
+	LOG_DIR=$(abspath $(BLOCK_DIR)/logs) REPORTS_DIR=$(abspath $(BLOCK_DIR)/reports) OBJECTS_DIR=$(abspath $(BLOCK_DIR)/objects) \
+	NUM_CORES=$(BLOCK_THREADS) finish >$(BLOCK_DIR)/flow.txt 2>&1 || { tail -n 40 $(BLOCK_DIR)/flow.txt; false; })
+
 unit:
 	$(call timed,unit,$(PYTHON) -m pytest -q -m 'not built')
 
@@ -45,7 +60,7 @@ built-checks: liberty
 	$(call timed,built-checks,$(PYTHON) -m pytest -q -m built)
 
 # benches/cost.py watches the run beside it and prints the CPU seconds of each bench
-signoff: liberty
+signoff: liberty block
 	$(call timed,signoff,$(PYTHON) benches/cost.py . & watcher=$$!; signoff run $(CONFIG) | tee $(BUILD)/signoff.txt; \
 	kill $$watcher; wait $$watcher && tail -n 1 $(BUILD)/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)')
 

@@ -1,0 +1,3 @@
+foreach inst [get_cells *] {
+  unset_dont_touch $inst
+}
