@@ -10,17 +10,20 @@ This project makes two things.
   grid, wells and taps, and LEF against GDS. It is run on this library, on the kit's
   sky130_fd_sc_hd and on the sky130hs platform. It is not built yet.
 
-The row template, device policy and cells are described in doc/library.rst, and the design
-review record in doc/design_review.rst.
+The row template, device policy and cells are described in doc/library.rst, the platform
+and the routed block in doc/block.rst, and the design review record in
+doc/design_review.rst.
 
 ## Commands
 
 | Command | What it does |
 | --- | --- |
 | `make library` | builds the cells (GDS in build/, LEF), signs them off and prints the open items |
-| `make test` | what CI runs: unit tests, the cells, characterisation and its checks against second simulations, the whole sign-off run, and the open items |
+| `make test` | what CI runs: unit tests, the cells, characterisation and its checks against second simulations, the routed block, the whole sign-off run, and the open items |
 | `make liberty` | extracts the cells with `signoff extract` and characterises them into build/lib and build/verilog |
 | `make views-update` | copies freshly built LEF, Liberty and Verilog over the committed views |
+| `make platform` | writes the OpenROAD-flow-scripts platform sky130dclv into build/platform/sky130dclv |
+| `make block` | runs the flow on the routed block, with as many threads as `nproc` gives (`BLOCK_THREADS=N` to change), to build/block/6_final.odb and 6_final.gds |
 | `make venv` | makes the Python virtual environment in .venv |
 
 `.ci/run` installs what is missing, makes the virtual environment and calls `make test`.
@@ -31,10 +34,27 @@ The build needs Python 3.11 or later with the packages of pyproject.toml, and th
 SKY130A kit under `$PDK_ROOT`. Sign-off needs the machine's `signoff` command, with the
 Magic, Netgen, KLayout and ngspice it drives. `signoff run signoff/sky130_dc_sc_lv.toml`
 judges DRC, LVS, extraction, LEF, originality, abutment, logic, Liberty, arcs, the
-specification table and rebuilt views. Its last line decides: only `SIGNOFF PASS` is
+specification table, rebuilt views and the routed block. Its last line decides: only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which CI prints. The project writes no checks of its own for what
 `signoff` judges.
+
+The routed block needs OpenROAD-flow-scripts under `$FLOW_HOME`, with its OpenROAD and
+Yosys in `$FLOW_HOME/../tools/install`, and KLayout on the path.
+
+## The platform
+
+`make platform` writes build/platform/sky130dclv from the sky130hs platform of
+`$FLOW_HOME` and the library's built LEF and GDS and committed typical Liberty. No file of
+sky130hs is committed. A design runs on it with the flow's own Makefile:
+
+    make platform
+    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=path/to/config.mk \
+        PLATFORM_DIR=$PWD/build/platform/sky130dclv
+
+where the design's config.mk sets `PLATFORM = sky130dclv`. The library has no buffer,
+tie cell or NAND yet, so a design comes as a structural netlist (`SYNTH_NETLIST_FILES`).
+The platform and the block are described in doc/block.rst.
 
 ## Layout generation
 
@@ -55,6 +75,7 @@ labels on layer 0. The GDS is therefore written by the project's own gdstk expor
 | characterise/ | ngspice characteriser, Liberty and Verilog writers |
 | benches/ | specification benches, the tap cell's stated bench, and benches/cost.py, which prints the CPU seconds of each bench in a sign-off run |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
+| block/ | the platform writer (block/platform.py) with the project's own platform files (block/sky130dclv/), and the routed block: its netlist writer, constraints, flow configuration and hooks |
 | studies/ | sizing studies on schematics, each committed with its output (not run in CI) |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | unit tests; tests/cases holds inputs the project writes |
