@@ -144,8 +144,11 @@ a later part is marked as not run yet.
      - blocks sign-off
      - The block's instances are kept (dont_touch, or the flow's setting
        that skips buffer removal).
-     - ``signoff`` routed, which requires every row cell in the routed block.
-       Part of the routed block, not run yet.
+     - In part now. ``signoff`` routed, which requires every row cell in the
+       routed block, passed on the results of ``make block`` on commit
+       379f2df, with every instance of the netlist under dont_touch. The
+       block holds only the central cells, because buf_2 and inv_2 are not
+       drawn yet.
 
 The cases below were found in a second review of the plan, by reading the plan
 against the specification.

@@ -1,0 +1,334 @@
+Routed block
+============
+
+central_block is a small design that uses every row cell of the library. It is
+placed and routed by OpenROAD-flow-scripts on the platform sky130dclv, which
+the build writes from the kit's sky130hs platform and the library's own views,
+and it is signed off by the routed check of ``signoff``. The library has no
+NAND, NOR or buffer yet, so synthesis cannot map logic onto it, and the block
+is a structural netlist written by block/netlist.py.
+
+
+Design
+------
+
+A Johnson counter of four dfxtp_1 runs on the clock, with an inv_1 from the
+last stage back to the first. The input din is conditioned by schmittinv_1,
+passes a dlxtp_1 stage that is transparent while the clock is high, and is
+sampled by a fifth dfxtp_1. The tap cells are placed by the flow.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the clock
+   * - din
+     - input
+     - data input, through schmittinv_1
+   * - count[3:0]
+     - output
+     - Johnson counter state
+   * - dout
+     - output
+     - din after the latch stage and the flop
+
+.. list-table:: Instances of the netlist
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Connections
+   * - input_schmitt
+     - schmittinv_1
+     - A = din, Y = din_clean
+   * - input_latch
+     - dlxtp_1
+     - D = din_clean, GATE = clk, Q = din_held
+   * - input_flop
+     - dfxtp_1
+     - CLK = clk, D = din_held, Q = dout
+   * - count_feedback
+     - inv_1
+     - A = count[3], Y = feedback
+   * - count_0
+     - dfxtp_1
+     - CLK = clk, D = feedback, Q = count[0]
+   * - count_1 to count_3
+     - dfxtp_1
+     - CLK = clk, D = count[i-1], Q = count[i]
+
+Every instance of the netlist carries dont_touch from the synthesis step on,
+so that no step of the flow removes or resizes it and the routed block still
+uses every row cell (design review R12). pdngen skips the supply pins of an
+instance that holds the mark (ODB-0383), which leaves the cells unpowered, so
+the block's hooks lift the mark before the PDN step and set it again after.
+A flow run of this block without the hook before the PDN step gave 32
+ODB-0383 warnings, one for each supply pin of the eight instances.
+
+.. list-table:: Flow hooks of the block
+   :header-rows: 1
+
+   * - Variable
+     - File
+     - Action
+   * - POST_SYNTH_TCL
+     - block/dont_touch.tcl
+     - set_dont_touch on every instance
+   * - PRE_PDN_TCL
+     - block/touch.tcl
+     - unset_dont_touch on every instance
+   * - POST_PDN_TCL
+     - block/dont_touch.tcl
+     - set_dont_touch on every instance, the tap cells included
+
+
+Clock and constraints
+---------------------
+
+The clock clk has a period of 10 us (block/constraint.sdc). Inputs other than
+the clock arrive 2 us (20% of the period) after its rising edge, outputs are
+required 2 us before the next one, every input is driven by an inv_1, and
+every output carries 5 fF.
+
+At ss, dfxtp_1 has a clock to Q of 1.86 us and a setup of up to 1.26 us
+(section Flip-flop figures of the library manual), so the counter's loop
+through inv_1 needs little more than 3 us. The latch stage sets the period.
+din passes schmittinv_1 and must meet the setup of dlxtp_1 before the latch
+closes on the falling clock edge, half a period after the rising edge. In the
+ss Liberty that setup is 1.06 us with edges of 44.72 ns and reaches 2.24 us
+when the edge on D takes 2 us. The high half of the clock must therefore hold
+the input delay, the Schmitt inverter's delay and up to 2.24 us of setup. A
+10 us period gives them 5 us, and a 5 us period would give them 2.5 us, less
+than its own 1 us input delay and the slow-edge setup together.
+
+The library has no buffer yet, so there is no clock tree. The clock is one
+routed net from the clk pin to the six clocked pins.
+
+
+Floorplan and flow
+------------------
+
+The die is 40.32 by 36.63. The core is 30.72 by 29.97 from (4.80, 3.33) and
+holds 9 rows of 64 sites. The floorplan snaps the core's lower edge to a whole
+number of rows, and the core is sized so that the power grid of sky130hs fits
+unchanged. Its met4 straps (pitch 27.14, offset 13.57) and met5 straps (pitch
+27.2, offset 13.6, width 1.6) need about 28.8 of core each way, and a core
+26.64 high stops pdngen with PDN-0185. The supply nets are VDD and VSS,
+with VPWR and VPB on VDD and VGND and VNB on VSS.
+
+``make block`` removes the results of an earlier run, writes the netlist to
+build/block/central_block.v and runs the flow's own Makefile up to its finish
+target, with ``SYNTH_NETLIST_FILES`` in place of synthesis and as many threads
+as ``nproc`` gives (``BLOCK_THREADS`` sets another count). Results, logs and
+reports go to build/block, build/block/logs and build/block/reports, and the
+flow's own output to build/block/flow.txt. The flow's ``make lvs`` stops on
+this platform, which has no CDL_FILE, and ``signoff`` runs the block's LVS
+itself.
+
+.. list-table:: Results of the flow
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - build/block/6_final.odb
+     - routed database, read by ``signoff`` routed
+   * - build/block/6_final.gds
+     - routed layout merged with the cells' GDS, read by ``signoff`` routed
+   * - build/block/6_final.def, 6_final.v
+     - routed DEF and netlist
+   * - build/block/6_final.spef
+     - OpenRCX parasitics of the routed block
+   * - build/block/logs/5_2_route.log
+     - detailed routing
+
+
+Platform
+--------
+
+``make platform`` writes build/platform/sky130dclv with block/platform.py
+from ``$FLOW_HOME/platforms/sky130hs``, the sky130hd KLayout technology file,
+the library's built LEF and GDS (``make cells``), the site LEF and the
+committed typical Liberty. No file of the kit's platform is committed, and the
+project's own files of the platform are kept in block/sky130dclv. A design
+runs on the platform with ``PLATFORM = sky130dclv`` in its config.mk and
+``PLATFORM_DIR`` set to the folder.
+
+.. list-table:: Files of the platform
+   :header-rows: 1
+
+   * - File
+     - Source
+   * - lef/sky130_dc_sc_lv.tlef
+     - sky130hs technology LEF, changed as below
+   * - lef/sky130_dc_sc_lv_merged.lef
+     - every cell's built LEF
+   * - lib/sky130_dc_sc_lv__tt_025C_0v50.lib
+     - the committed typical Liberty
+   * - gds/sky130_dc_sc_lv.gds
+     - every cell's built GDS, merged
+   * - sky130dclv.lyt
+     - sky130hs.lyt with the LEF/DEF reader section of sky130hd.lyt
+   * - sky130dclv.lyp
+     - sky130hs.lyp
+   * - config.mk, cells_latch.v, skip_resize.tcl, skip_cts.tcl
+     - block/sky130dclv
+   * - make_tracks.tcl, tapcell.tcl, pdn.tcl, fastroute.tcl, setRC.tcl,
+       rcx_patterns.rules, fill.json
+     - sky130hs, unchanged
+
+The platform stops with an error where an input is missing or unreadable,
+where the li1 columns or met1 tracks of make_tracks.tcl differ from the row
+template's (x = 0.24 + 0.48 i, y = 0.185 + 0.37 j), where the tap distance of
+tapcell.tcl is not the row template's 14, or where the Liberty lacks a logic
+cell. The kit's metal stack, track grid, tap distance and power grid fit the
+library as they are, so those files are copied unchanged.
+
+Each cell's GDS carries its own copy of the leaf cells it shares with other
+cells (sky130_dc_sc_lv__leaf_mcon), and KLayout adds the shapes of a cell that
+it reads twice. The merge keeps one copy of each leaf and stops when two
+copies differ in any polygon, label or reference, to the database unit. The
+leaves are not renamed for each cell, because the merged GDS then holds the
+cells exactly as ``signoff`` judges them in build/gds, and a leaf that differs
+between two cells is a fault of the layout generator that must stop the build.
+
+.. list-table:: Changes from sky130hs outside config.mk
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - File
+     - Change
+     - Reason
+   * - technology LEF
+     - the sites unit and unitdbl are replaced by unitlv
+     - unitlv is the library's only site, and every cell names it
+   * - technology LEF
+     - nwell and pwell are added as MASTERSLICE layers ahead of li1
+     - the VPB and VNB pins of the cells are on them, and an unknown layer
+       gives ODB-0176 for each well pin
+   * - cell LEF
+     - the cells' LEF files are merged into one
+     - the flow reads SC_LEF with a single read_lef
+   * - KLayout technology
+     - the LEF/DEF reader section is sky130hd.lyt's, and the name, base path
+       and layer properties file are sky130dclv's
+     - KLayout 0.30 ignores the option names of sky130hs.lyt. This block's
+       DEF streamed with them put the routed wires, vias and pins on layers
+       1/0 to 9/0 (met1 on 2/0), and ``signoff`` routed failed its DRC and LVS
+   * - latch map
+     - ``$_DLATCH_P_`` maps to dlxtp_1, and ``$_DLATCH_N_`` is left out
+     - the library has no latch with an active-low gate
+   * - clock gate and adder maps
+     - left out
+     - the library has no clock gate or full adder
+
+The library has no buffer yet, and every step of the flow that inserts or
+removes buffers stops with RSZ-0022 (no buffers found), or RSZ-0110 in clock
+tree synthesis. The flow's own switches leave these steps out where they
+exist. Two steps have no switch, repair_design after global placement and
+clock_tree_synthesis, and the platform sets a hook before each that replaces
+the command with one that prints that it is left out. Each switch and hook
+below was shown to be needed by a flow run of this block with that line alone
+taken out, which stopped with the message given. The flow's antenna repair
+stays on, and warns that there is no diode cell (GRT-0246).
+
+.. list-table:: Changes from sky130hs in config.mk
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Variable
+     - Value
+     - Reason
+   * - TECH_LEF, SC_LEF, LIB_FILES, GDS_FILES
+     - the platform's files above
+     - the library's views in place of the kit's
+   * - FILL_CELLS
+     - sky130_dc_sc_lv__tapvpwrvgnd_1
+     - there is no fill cell yet, and an open gap would split the nwell, which
+       runs 0.19 past each side edge of a cell
+   * - TIEHI_CELL_AND_PORT, TIELO_CELL_AND_PORT, MIN_BUF_CELL_AND_PORTS
+     - unset
+     - no tie cell or buffer yet, so a design comes as a structural netlist
+   * - ABC_DRIVER_CELL
+     - sky130_dc_sc_lv__inv_1
+     - no buffer yet
+   * - PLACE_SITE
+     - unitlv
+     - the library's site
+   * - TAP_CELL_NAME, REMOVE_CELLS_FOR_LEC
+     - sky130_dc_sc_lv__tapvpwrvgnd_1
+     - the library's tap cell
+   * - REMOVE_ABC_BUFFERS
+     - 1
+     - repair_timing at floorplan stops with RSZ-0022, and the switch runs
+       remove_buffers in its place
+   * - SKIP_REPAIR_TIE_FANOUT
+     - 1
+     - there is no tie cell, and the floorplan step stops on the unset
+       TIELO_CELL_AND_PORT
+   * - DONT_BUFFER_PORTS
+     - 1
+     - buffer_ports stops with RSZ-0022
+   * - GPL_TIMING_DRIVEN
+     - 0
+     - timing-driven global placement stops with RSZ-0022
+   * - PRE_RESIZE_TCL
+     - skip_resize.tcl
+     - repair_design stops with RSZ-0022, and the flow has no switch for it
+   * - PRE_CTS_TCL
+     - skip_cts.tcl
+     - clock_tree_synthesis stops with RSZ-0110, and the flow has no switch
+       for it
+   * - SKIP_CTS_REPAIR_TIMING
+     - 1
+     - repair_timing after clock tree synthesis stops with RSZ-0022
+   * - SKIP_INCREMENTAL_REPAIR
+     - 1
+     - the repair after global routing stops with RSZ-0022
+   * - PWR_NETS_VOLTAGES
+     - VDD 0.5
+     - the library's supply
+
+The hooks are set with ``?=``, so a design that sets PRE_RESIZE_TCL or
+PRE_CTS_TCL for itself must source the platform's hook from its own. When
+buf_2, conb_1 and the fill cells exist, the switches, hooks and the tap cell
+as filler give way to them.
+
+
+Figures
+-------
+
+The figures below come from ``make block`` on commit 379f2df with 8 threads,
+and the sign-off result from ``signoff run signoff/sky130_dc_sc_lv.toml
+--only routed`` on its results.
+
+.. list-table:: Figures of the routed block
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Instances
+     - 468, which are the 8 of the netlist, 11 tap cells placed by tapcell
+       and 449 tap cells placed as filler
+   * - Core area
+     - 920.68 um^2 (30.72 by 29.97)
+   * - Utilisation
+     - 20.1% by the netlist's cells (185.41 um^2), 100% with the tap cells
+   * - Detailed routing
+     - 0 violations
+   * - ``signoff`` routed
+     - PASS, 8 of 8 items (every row cell used as now drawn, LVS with 162
+       devices matching, no Magic or KLayout DRC violation)
+   * - Flow time, 8 threads
+     - 61 s wall, 69 CPU s (64 s and 71 CPU s in an earlier run of the same
+       commit)
+   * - Flow time, 4 threads (``BLOCK_THREADS=4``)
+     - 63 s wall, 68 CPU s
+
+The thread count hardly matters at this size. The tool runs of the earlier
+8-thread run add up to 21 s in the flow's step logs, and the rest of the wall
+time is the start-up of the flow's Makefile for each step. The step's budget
+is 5 minutes on 8 cores and 600 CPU s.

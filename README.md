@@ -34,9 +34,9 @@ The build needs Python 3.11 or later with the packages of pyproject.toml, and th
 SKY130A kit under `$PDK_ROOT`. Sign-off needs the machine's `signoff` command, with the
 Magic, Netgen, KLayout and ngspice it drives. `signoff run signoff/sky130_dc_sc_lv.toml`
 judges DRC, LVS, extraction, LEF, originality, abutment, logic, Liberty, arcs, the
-specification table, rebuilt views and the routed block. Its last line decides: only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which CI prints. The project writes no checks of its own for what
+specification table, rebuilt views and the routed block. Its last line decides: only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
+in signoff/pending, which CI prints. The project writes no checks of its own for what
 `signoff` judges.
 
 The routed block needs OpenROAD-flow-scripts under `$FLOW_HOME`, with its OpenROAD and
