@@ -1,6 +1,7 @@
 current_design central_block
 
-# ss clock-to-Q of dfxtp_1 is about 1.9 us and its setup about 1.3 us
+# in ns; at ss the input delay, schmittinv_1 and the setup of dlxtp_1 must fit
+# in the high half of the clock, before the latch closes
 set clk_period 10000
 set clk_io_pct 0.2
 
