@@ -16,7 +16,7 @@ cpu_seconds = awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($$k, part, /[ms]/)
 timed = @start=$$(date +%s); $(2); status=$$?; record=$$(mktemp); times >$$record; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s, $$($(cpu_seconds) $$record) CPU s"; rm -f $$record; exit $$status
 
-.PHONY: all venv cells extract liberty views-update platform block unit built-checks signoff pending test library clean
+.PHONY: all venv cells extract liberty views-update platform block antenna unit built-checks signoff pending test library clean
 
 all: library
 
@@ -52,6 +52,9 @@ block: platform
 	LOG_DIR=$(abspath $(BLOCK_DIR)/logs) REPORTS_DIR=$(abspath $(BLOCK_DIR)/reports) OBJECTS_DIR=$(abspath $(BLOCK_DIR)/objects) \
 	NUM_CORES=$(BLOCK_THREADS) finish >$(BLOCK_DIR)/flow.txt 2>&1 || { tail -n 40 $(BLOCK_DIR)/flow.txt; false; })
 
+antenna: block
+	$(call timed,antenna,$(PYTHON) -m block.antenna --odb $(BLOCK_DIR)/6_final.odb --report $(BLOCK_DIR)/reports/antenna.rpt --log $(BLOCK_DIR)/logs/antenna.log)
+
 unit:
 	$(call timed,unit,$(PYTHON) -m pytest -q -m 'not built')
 
@@ -68,7 +71,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit built-checks signoff pending
+test: unit built-checks signoff antenna pending
 
 library: built-checks signoff pending
 
