@@ -16,7 +16,7 @@ cpu_seconds = awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($$k, part, /[ms]/)
 timed = @start=$$(date +%s); $(2); status=$$?; record=$$(mktemp); times >$$record; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s, $$($(cpu_seconds) $$record) CPU s"; rm -f $$record; exit $$status
 
-.PHONY: all venv cells extract liberty views-update platform block antenna unit built-checks signoff pending test library clean
+.PHONY: all venv cells extract liberty views-update platform block antenna timing unit built-checks signoff pending test library clean
 
 all: library
 
@@ -55,6 +55,10 @@ block: platform
 antenna: block
 	$(call timed,antenna,$(PYTHON) -m block.antenna --odb $(BLOCK_DIR)/6_final.odb --report $(BLOCK_DIR)/reports/antenna.rpt --log $(BLOCK_DIR)/logs/antenna.log)
 
+# slack below zero fails unless signoff/pending holds its row
+timing: block
+	$(call timed,timing,$(PYTHON) -m block.timing --block $(BLOCK_DIR) --lib lib --pending signoff/pending)
+
 unit:
 	$(call timed,unit,$(PYTHON) -m pytest -q -m 'not built')
 
@@ -71,7 +75,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit built-checks signoff antenna pending
+test: unit built-checks signoff antenna timing pending
 
 library: built-checks signoff pending
 
