@@ -16,7 +16,7 @@ cpu_seconds = awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($$k, part, /[ms]/)
 timed = @start=$$(date +%s); $(2); status=$$?; record=$$(mktemp); times >$$record; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s, $$($(cpu_seconds) $$record) CPU s"; rm -f $$record; exit $$status
 
-.PHONY: all venv cells extract liberty views-update platform block antenna timing unit built-checks signoff pending test library clean
+.PHONY: all venv cells extract liberty views-update platform block antenna timing pin-access unit built-checks signoff pending test library clean
 
 all: library
 
@@ -58,6 +58,10 @@ antenna: block
 # slack below zero fails unless signoff/pending holds its row
 timing: block
 	$(call timed,timing,$(PYTHON) -m block.timing --block $(BLOCK_DIR) --lib lib --pending signoff/pending)
+
+# rewrites the committed record from a fresh run of the block
+pin-access: block
+	$(call timed,pin-access,openroad -no_init -no_splash -exit -threads 1 -python block/pin_access.py $(BLOCK_DIR)/6_final.odb tests/cases/pin_access_central_block.csv)
 
 unit:
 	$(call timed,unit,$(PYTHON) -m pytest -q -m 'not built')
