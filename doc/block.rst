@@ -298,6 +298,178 @@ buf_2, conb_1 and the fill cells exist, the switches, hooks and the tap cell
 as filler give way to them.
 
 
+Antennas
+--------
+
+``make antenna`` runs block/antenna.py, which has OpenROAD read the routed
+database and run ``check_antennas -verbose`` on it. The rules are those of the
+sky130hs technology LEF, and the gate and diffusion areas are the cells' own
+(ANTENNAGATEAREA and ANTENNADIFFAREA of their LEF), which the database holds
+from the flow's read of the merged cell LEF. The verbose report lists every net
+other than the supplies, each gate input on it, and for each layer from the pin
+upward the partial and cumulative area ratios with the ratios that the rules
+require. Routing layers add the side-area ratios. check_antennas marks a
+violated ratio itself, and the step judges no ratio on its own.
+
+The step fails on any violation. It also fails when any of the following
+holds, because the check has then not shown that the block is clean:
+
+* OpenROAD stops, or its output lacks the last line of block/antenna.tcl
+* OpenROAD prints a warning or an error
+* a line of the report does not parse, or the report is missing, empty or cut
+  short
+* a net of the block, or an input pin on it, is missing from the report (an
+  input pin without ANTENNAGATEAREA is left out by check_antennas)
+* the counts of violated nets and pins that check_antennas logs, or the count
+  that it returns, differ from the violations that the report lists
+
+The report goes to build/block/reports/antenna.rpt and the output of OpenROAD
+to build/block/logs/antenna.log. The tests of the parser use reports written
+for them (tests/cases/antenna_case.py) and the report of this block taken
+verbatim (tests/fixtures/antenna_central_block.rpt).
+
+On the run of commit 67cb415 the step passed. It checked 10 nets and 14 gate
+inputs and found no violation. The ratio nearest its limit is the partial
+side-area ratio of met1 on the clock net at count_1/CLK and input_latch/GATE,
+29.34 against 400, or 7% of it. The flow's
+antenna repair had no diode cell to insert (GRT-0246), so the block is clean
+as routed. A run of the step on a copy of that database, with the partial
+side-area ratio of met2 set to 6.00 through the database API, failed with six
+violations on the clock net, one at each clocked pin, each a ratio of 6.52.
+
+
+Timing
+------
+
+``make timing`` runs block/timing.py, which times the routed block with
+OpenSTA once for each corner. Each run reads only that corner's committed
+Liberty (lib/), the flow's final netlist, constraints and OpenRCX parasitics
+(build/block/6_final.v, 6_final.sdc and 6_final.spef), and times the routed
+clock net with its parasitics. A run that read both corners at once reported
+an ss clock latency 8.4 ns above that of a run with the ss Liberty alone, so
+each corner has a process of its own.
+
+The step fails when OpenSTA cannot read a file or stops, prints a warning or an
+error, leaves a driver without parasitics, reports a time unit other than 1 ns,
+or finds no setup or no hold path. It prints the worst setup and hold slack of
+each corner and the time that the latch borrows. A slack below zero fails the
+step unless signoff/pending holds the row ``block:timing:CORNER:CHECK`` with
+the figure, and such a row fails the step once its slack closes. Every path
+that ends at an endpoint is reported in full in
+build/block/reports/timing_tt.rpt and timing_ss.rpt.
+
+.. list-table:: Worst slack of the run on commit 67cb415 (ns)
+   :header-rows: 1
+
+   * - Corner
+     - Check
+     - Slack
+     - Path
+   * - tt
+     - setup
+     - 0.000
+     - din to input_latch/D, borrowing 2165.954 of at most 4583.262
+   * - tt
+     - setup at an edge
+     - 7246.215
+     - count_0/Q to the port count[0]
+   * - tt
+     - hold
+     - 334.130
+     - input_latch/Q to input_flop/D
+   * - ss
+     - setup
+     - 0.000
+     - din to input_latch/D, borrowing 2821.890 of at most 3221.797
+   * - ss
+     - setup at an edge
+     - 5059.513
+     - count_0/Q to the port count[0]
+   * - ss
+     - hold
+     - 1348.485
+     - input_latch/Q to input_flop/D
+
+The input path ends at the latch, which opens on the rising edge. din arrives
+2 us after that edge, while the latch is transparent, so OpenSTA lends the path
+the time it needs from the high phase and reports a slack of exactly zero. The
+margin of this path is the borrow that is left before the latch closes, 399.907
+ns at ss and 2417.308 ns at tt. The borrowed time is charged to the path from
+the latch to input_flop, whose setup slack is 5499.109 ns at ss. Every slack
+closes at both corners, so signoff/pending holds no timing row.
+
+A cell delay of the ss run was checked against the Liberty table. The hold path
+from count_3 to count_0 passes count_feedback (inv_1), whose input A falls with
+a slew of 596.570 ns as OpenSTA reports it. Its load is the D pin of count_0,
+with a rise capacitance of 0.0021314 pF in the ss Liberty, and the wire of net
+feedback, 0.000887 pF in the SPEF, so 0.0030185 pF in all. The net's resistance
+is 26 ohm, and OpenSTA's effective capacitance equals the total.
+
+.. list-table:: cell_rise of inv_1 at ss around that point (ns)
+   :header-rows: 1
+
+   * - Input slew (ns)
+     - 0.002321 pF
+     - 0.005 pF
+   * - 563.5
+     - 413.751
+     - 484.914
+   * - 2000
+     - 897.275
+     - 1134.560
+
+The point lies 0.0230 of the way along the slew axis and 0.2604 along the load
+axis, and bilinear interpolation gives 444.41 ns. OpenSTA reports 444.408 ns
+for the arc A to Y of count_feedback. The two agree to 0.01 ns, so a factor of
+two in the time or capacitance units, in the table read or in the parasitics
+would show.
+
+
+Pin access record
+-----------------
+
+``make pin-access`` writes tests/cases/pin_access_central_block.csv with
+block/pin_access.py, which OpenROAD's Python interpreter runs on the routed
+database. For every connected signal pin of every instance it takes the
+preferred access point that the detailed router's pin access step stored with
+the instance terminal. It stops when a pin has none, or when the point lies
+outside the pin's shapes on its layer. Rows are de-duplicated per cell,
+orientation and pin, and count the instances that chose each point. The target
+is not part of ``make test``, because it rewrites the committed record.
+
+.. list-table:: Columns of the pin access record
+   :header-rows: 1
+
+   * - Column
+     - Contents
+   * - cell, pin
+     - the cell and its pin
+   * - orientation
+     - the orientation of the placed instances (R0, MX, MY or R180)
+   * - layer
+     - the layer of the access point
+   * - x, y
+     - the point in um from the lower-left corner of the placed cell, in its
+       placed orientation, as the router stores it
+   * - cell_x, cell_y
+     - the same point in the cell's own frame, as in its LEF
+   * - instances
+     - the number of instances of that cell and orientation that chose the
+       point
+
+The record of the run on commit 67cb415 holds 13 rows for the 22 signal pins of
+the 8 netlist instances, and every point is on li1. Every instance of one cell
+and orientation chose the same point. dfxtp_1 was placed in R0 and MX, and
+inv_1, dlxtp_1 and schmittinv_1 in MX only, so the record holds no R0 point of
+those three. The tap cells have no signal pin. The preferred point is the one
+that pin access chose for the instance, and the detailed router may reach the
+pin elsewhere. In this run it reached the three pins of count_0 at other points
+of the same pins. The other access points that pin access found are not
+recorded, because OpenROAD 26Q2 returns them (getAccessPoints of a terminal,
+getPinAccess of a pin) as objects that neither its Python nor its Tcl interface
+can read.
+
+
 Figures
 -------
 
@@ -332,3 +504,27 @@ The thread count hardly matters at this size. The tool runs of the earlier
 8-thread run add up to 21 s in the flow's step logs, and the rest of the wall
 time is the start-up of the flow's Makefile for each step. The step's budget
 is 5 minutes on 8 cores and 600 CPU s.
+
+The antenna, timing and pin access figures come from ``make BLOCK_THREADS=4
+antenna timing pin-access`` on commit 67cb415, which ran the flow afresh.
+
+.. list-table:: Figures of the steps on the routed block
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Antennas
+     - PASS, 10 nets and 14 gate inputs checked, no violation
+   * - Setup slack, tt and ss
+     - 0.000 ns at the latch, with 2417.308 and 399.907 ns of borrow left,
+       and 7246.215 and 5059.513 ns at the worst edge-triggered endpoint
+   * - Hold slack, tt and ss
+     - 334.130 and 1348.485 ns
+   * - Pin access record
+     - 22 preferred access points in 13 rows
+   * - Flow time, 4 threads
+     - 60 s wall, 65 CPU s (62 s and 67 CPU s in a second run of the same
+       commit, which gave the same reports and record)
+   * - Antenna, timing and pin access steps
+     - 1 s, 0 s and 1 s wall, 0, 0 and 1 CPU s as the Makefile prints them
+       (0.4, 0.3 and 1.2 s wall measured alone)

@@ -196,9 +196,11 @@ against the specification.
      - Held for the plan, whose LEF writer read only pins and metal.
      - The LEF writer now writes ANTENNAGATEAREA for inputs and
        ANTENNADIFFAREA for outputs from the GDS, covered by its unit tests.
-       The datumcheck rule that an input pin without gate area fails, and the
-       antenna check of the routed block, are not built yet and are on the
-       pending list.
+       ``make antenna`` runs check_antennas on the routed block in ``make
+       test`` and fails on a violation or on an input pin that the check
+       leaves out. It found no violation on the run of commit 67cb415. The
+       datumcheck rule that an input pin without gate area fails is not built
+       yet and is on the pending list.
 
 The keeper feed that answers S1 changes the architecture, so it was reviewed
 before any latch or flop is drawn. A reviewer with no part in it was given the

@@ -19,11 +19,14 @@ doc/design_review.rst.
 | Command | What it does |
 | --- | --- |
 | `make library` | builds the cells (GDS in build/, LEF), signs them off and prints the open items |
-| `make test` | what CI runs: unit tests, the cells, characterisation and its checks against second simulations, the routed block, the whole sign-off run, and the open items |
+| `make test` | what CI runs: unit tests, the cells, characterisation and its checks against second simulations, the routed block, the whole sign-off run, the block's antenna check and timing, and the open items |
 | `make liberty` | extracts the cells with `signoff extract` and characterises them into build/lib and build/verilog |
 | `make views-update` | copies freshly built LEF, Liberty and Verilog over the committed views |
 | `make platform` | writes the OpenROAD-flow-scripts platform sky130dclv into build/platform/sky130dclv |
 | `make block` | runs the flow on the routed block, with as many threads as `nproc` gives (`BLOCK_THREADS=N` to change), to build/block/6_final.odb and 6_final.gds |
+| `make antenna` | runs check_antennas on the routed block and fails on any violation |
+| `make timing` | prints the block's setup and hold slack at tt and ss from OpenSTA with the routed parasitics |
+| `make pin-access` | rewrites tests/cases/pin_access_central_block.csv, the access points that the router chose for each pin |
 | `make venv` | makes the Python virtual environment in .venv |
 
 `.ci/run` installs what is missing, makes the virtual environment and calls `make test`.
@@ -78,5 +81,5 @@ labels on layer 0. The GDS is therefore written by the project's own gdstk expor
 | block/ | the platform writer (block/platform.py) with the project's own platform files (block/sky130dclv/), and the routed block: its netlist writer, constraints, flow configuration and hooks |
 | studies/ | sizing studies on schematics, each committed with its output (not run in CI) |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | unit tests; tests/cases holds inputs the project writes |
+| tests/ | unit tests; tests/cases holds inputs and records the project writes, tests/fixtures tool output taken verbatim |
 | doc/ | library manual and design review record |
