@@ -331,9 +331,8 @@ verbatim (tests/fixtures/antenna_central_block.rpt).
 On the run of commit 67cb415 the step passed. It checked 10 nets and 14 gate
 inputs and found no violation. The ratio nearest its limit is the partial
 side-area ratio of met1 on the clock net at count_1/CLK and input_latch/GATE,
-29.34 against 400, or 7% of it. The flow's
-antenna repair had no diode cell to insert (GRT-0246), so the block is clean
-as routed. A run of the step on a copy of that database, with the partial
+29.34 against 400, or 7% of it. The flow's antenna repair had no diode cell to
+insert (GRT-0246), so the block is clean as routed. A run of the step on a copy of that database, with the partial
 side-area ratio of met2 set to 6.00 through the database API, failed with six
 violations on the clock net, one at each clocked pin, each a ratio of 6.52.
 
@@ -354,9 +353,9 @@ error, leaves a driver without parasitics, reports a time unit other than 1 ns,
 or finds no setup or no hold path. It prints the worst setup and hold slack of
 each corner and the time that the latch borrows. A slack below zero fails the
 step unless signoff/pending holds the row ``block:timing:CORNER:CHECK`` with
-the figure, and such a row fails the step once its slack closes. Every path
-that ends at an endpoint is reported in full in
-build/block/reports/timing_tt.rpt and timing_ss.rpt.
+the figure, and such a row fails the step once its slack closes. The worst
+path to every endpoint is reported in full in build/block/reports/timing_tt.rpt
+and timing_ss.rpt.
 
 .. list-table:: Worst slack of the run on commit 67cb415 (ns)
    :header-rows: 1
