@@ -44,8 +44,10 @@ platform: cells
 	$(call timed,platform,$(PYTHON) -m block.platform --build $(BUILD) --out $(PLATFORM_DIR) $(CELLS))
 
 # the flow starts afresh on every run; its results, logs and reports stay in build/block
+# the removal stays on a line of its own, because make -n runs every line that holds $(MAKE)
 block: platform
-	$(call timed,block,rm -rf $(BLOCK_DIR) && $(PYTHON) -m block.netlist $(BLOCK_DIR)/central_block.v && \
+	rm -rf $(BLOCK_DIR)
+	$(call timed,block,$(PYTHON) -m block.netlist $(BLOCK_DIR)/central_block.v && \
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath block/config.mk) \
 	BLOCK_HOME=$(abspath block) BLOCK_NETLIST=$(abspath $(BLOCK_DIR)/central_block.v) \
 	PLATFORM_DIR=$(abspath $(PLATFORM_DIR)) WORK_HOME=$(abspath $(BLOCK_DIR)) RESULTS_DIR=$(abspath $(BLOCK_DIR)) \
