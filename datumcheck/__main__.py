@@ -1,0 +1,5 @@
+import sys
+
+from datumcheck.cli import main
+
+sys.exit(main())

@@ -1,0 +1,3 @@
+from datumcheck.checks import grid
+
+CHECKS = {"grid": grid.run}

@@ -1,0 +1,54 @@
+from decimal import Decimal
+from pathlib import Path
+
+import klayout.db as db
+
+from datumcheck.findings import CannotRun
+
+
+class Cells:
+    """The GDS cells of a library by name, each with the layout and file that hold it."""
+
+    def __init__(self, paths):
+        self.layouts = []
+        self.cells = {}
+        for path in paths:
+            layout = db.Layout()
+            try:
+                layout.read(str(path))
+            except RuntimeError as error:
+                raise CannotRun(path, f"not a readable GDS: {str(error).splitlines()[0]}") from None
+            if layout.cells() == 0:
+                raise CannotRun(path, "no cell")
+            self.layouts.append((Path(path), layout))
+            for cell in layout.each_top_cell():
+                name = layout.cell(cell).name
+                if name in self.cells:
+                    raise CannotRun(path, f"top cell {name} is also in {self.cells[name][2]}")
+                self.cells[name] = (layout, layout.cell(cell), Path(path))
+
+    def __contains__(self, name):
+        return name in self.cells
+
+    def get(self, name):
+        return self.cells[name]
+
+    def require_layer(self, layer, datatype, description, line):
+        """A layer that no file of the library holds is a wrong description, not a clean library."""
+        for _, layout in self.layouts:
+            if layout.find_layer(layer, datatype) is not None:
+                return
+        raise CannotRun(description, f"no GDS file of the library holds layer {layer}/{datatype}", line)
+
+
+def database_unit(layout):
+    # GDS stores the unit as a double, so 0.001 can come back as 0.0009999999999999998
+    return Decimal(f"{layout.dbu:.12g}")
+
+
+def in_units(value, unit, path, what):
+    """A length in database units, which must come out whole."""
+    units = value / unit
+    if units != units.to_integral_value():
+        raise CannotRun(path, f"{what} {value} is not a whole number of database units ({unit})")
+    return int(units)
