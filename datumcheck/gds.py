@@ -21,17 +21,18 @@ class Cells:
             if layout.cells() == 0:
                 raise CannotRun(path, "no cell")
             self.layouts.append((Path(path), layout))
-            for cell in layout.each_top_cell():
-                name = layout.cell(cell).name
-                if name in self.cells:
-                    raise CannotRun(path, f"top cell {name} is also in {self.cells[name][2]}")
-                self.cells[name] = (layout, layout.cell(cell), Path(path))
+            for cell in layout.each_cell():
+                self.cells.setdefault(cell.name, []).append((layout, cell, Path(path)))
 
     def __contains__(self, name):
         return name in self.cells
 
     def get(self, name):
-        return self.cells[name]
+        """A cell by name, from any file; a name that two files hold stops the run."""
+        found = self.cells[name]
+        if len(found) > 1:
+            raise CannotRun(found[1][2], f"cell {name} is also in {found[0][2]}")
+        return found[0]
 
     def require_layer(self, layer, datatype, description, line):
         """A layer that no file of the library holds is a wrong description, not a clean library."""

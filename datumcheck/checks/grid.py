@@ -4,12 +4,11 @@ import klayout.db as db
 
 from datumcheck.findings import CannotRun, Finding, NotChecked
 from datumcheck.gds import Cells, database_unit, in_units
+from datumcheck.rules import Limit
 
 CHECK = "grid"
 POWER_USES = ("POWER", "GROUND")
 PIN_LAYER = "li1"
-# LEF polygons are split into rectangles in steps of 0.0001 um
-POLYGON_STEP = Decimal("0.0001")
 
 
 def run(library, rules):
@@ -23,13 +22,12 @@ def run(library, rules):
         if name not in cells:
             results.append(NotChecked(CHECK, name, "GDS", "the library's GDS holds no cell of this name"))
             results.extend(lef_vertices(macro, grid))
-            results.extend(pins(macro, column_offset, column_pitch))
             continue
         layout, cell, path = cells.get(name)
         results.extend(vertices(layout, cell, path, grid))
         results.extend(lef_vertices(macro, grid))
         results.extend(outline(library, rules, macro, layout, cell))
-        results.extend(pins(macro, column_offset, column_pitch))
+        results.extend(pins(rules, macro, layout, cell, column_offset, column_pitch))
     return results
 
 
@@ -85,7 +83,9 @@ def outline(library, rules, macro, layout, cell):
     layer = layout.find_layer(*library.outline)
     box = cell.bbox(layer) if layer is not None else db.Box()
     if box.empty():
-        return [NotChecked(CHECK, cell.name, "outline", f"no shape on the outline layer {library.outline[0]}/{library.outline[1]}")]
+        described = Limit(library.outline, "outline", str(library.description), library.line_of("outline"))
+        return [Finding.against(described, CHECK, cell.name, None, None, None,
+                                f"no shape on the outline layer {library.outline[0]}/{library.outline[1]}", rule="grid.outline")]
 
     unit = database_unit(layout)
     width = box.width() * unit
@@ -104,44 +104,62 @@ def outline(library, rules, macro, layout, cell):
     return found
 
 
-def rectangles(shape, path):
-    if shape.rect is not None:
-        return [shape.rect]
-    scale = 1 / POLYGON_STEP
-    points = []
-    for x, y in shape.polygon:
-        if (x * scale) % 1 or (y * scale) % 1:
-            raise CannotRun(path, f"POLYGON point ({x}, {y}) finer than {POLYGON_STEP}", shape.line)
-        points.append(db.Point(int(x * scale), int(y * scale)))
-    pieces = db.Polygon(points).decompose_trapezoids(db.Polygon.TD_htrapezoids)
-    return [tuple(Decimal(value) * POLYGON_STEP for value in (box.left, box.bottom, box.right, box.top))
-            for box in (piece.bbox() for piece in pieces)]
+def pins(rules, macro, layout, cell, offset, pitch):
+    """Each signal pin's li1 pin shape, found under its label, needs a slab centred on a column.
 
+    The shape is the GDS pin, not the LEF port, because a LEF port can hold every li1 of
+    the net (a contact beside the pin column, for example) and has no centre of its own.
+    """
+    pin_layer = rules.gds_layer(PIN_LAYER, "PIN")
+    label_layer = rules.gds_layer("NAME", f"{PIN_LAYER}/LABEL")
+    unit = database_unit(layout)
+    shapes_index = layout.find_layer(*pin_layer.value)
+    labels_index = layout.find_layer(*label_layer.value)
+    labels = {}
+    if labels_index is not None:
+        iterator = cell.begin_shapes_rec(labels_index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text():
+                point = iterator.trans() * shape.text.position()
+                labels.setdefault(shape.text_string, []).append(point)
+            iterator.next()
+    region = db.Region(cell.begin_shapes_rec(shapes_index)) if shapes_index is not None else db.Region()
+    region.merge()
 
-def pins(macro, offset, pitch):
-    """Each signal pin needs one li1 rectangle centred on a column; the nearest one is reported otherwise."""
-    origin_x, origin_y = macro.origin or (Decimal(0), Decimal(0))
+    offset_units = in_units(offset.value, unit, offset.file, "column offset")
+    pitch_units = in_units(pitch.value, unit, pitch.file, "column pitch")
     found = []
     for pin in macro.pins.values():
         if pin.use in POWER_USES:
             continue
-        pieces = [piece for port in pin.ports for shape in port if shape.layer == PIN_LAYER for piece in rectangles(shape, macro.file)]
-        if not pieces:
-            found.append(NotChecked(CHECK, macro.name, f"pin {pin.name}", f"no {PIN_LAYER} shape in its LEF ports"))
+        points = labels.get(pin.name)
+        if not points:
+            found.append(NotChecked(CHECK, macro.name, f"pin {pin.name}", f"no {PIN_LAYER} label {label_layer.value[0]}/{label_layer.value[1]} of this name"))
+            continue
+        polygons = [polygon for polygon in region.each() if any(polygon.inside(point) for point in points)]
+        if not polygons:
+            found.append(NotChecked(CHECK, macro.name, f"pin {pin.name}", f"no {PIN_LAYER} pin shape {pin_layer.value[0]}/{pin_layer.value[1]} under its label"))
             continue
         best = None
-        for left, bottom, right, top in pieces:
-            centre_x = (left + right) / 2 + origin_x
-            centre_y = (bottom + top) / 2 + origin_y
-            steps = ((centre_x - offset.value) / pitch.value).to_integral_value()
-            column = offset.value + steps * pitch.value
-            candidate = (abs(centre_x - column), centre_x - column, centre_x, centre_y, column)
-            if best is None or candidate[:1] < best[:1]:
-                best = candidate
-        distance, signed, centre_x, centre_y, column = best
+        for polygon in polygons:
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+                box = piece.bbox()
+                # twice the centre keeps half units whole
+                doubled = box.left + box.right - 2 * offset_units
+                steps = round(doubled / (2 * pitch_units))
+                signed = doubled - 2 * pitch_units * steps
+                candidate = (abs(signed), signed, box, steps)
+                if best is None or candidate[0] < best[0]:
+                    best = candidate
+        distance, signed, box, steps = best
         if distance:
+            centre_x = Decimal(box.left + box.right) / 2 * unit
+            centre_y = Decimal(box.bottom + box.top) / 2 * unit
+            column = offset.value + steps * pitch.value
+            off = Decimal(signed) / 2 * unit
             found.append(Finding.against(
-                offset, CHECK, macro.name, float(centre_x), float(centre_y), float(signed),
-                f"pin {pin.name} {PIN_LAYER} centre x {centre_x} is {signed} from the column at {column} "
+                offset, CHECK, macro.name, float(centre_x), float(centre_y), float(off),
+                f"pin {pin.name} {PIN_LAYER} centre x {centre_x} is {off} from the column at {column} "
                 f"(offset {offset.value}, pitch {pitch.value} on line {pitch.line})", rule="grid.pin"))
     return found
