@@ -16,7 +16,9 @@ cpu_seconds = awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($$k, part, /[ms]/)
 timed = @start=$$(date +%s); $(2); status=$$?; record=$$(mktemp); times >$$record; \
 	echo "time $(1): $$(( $$(date +%s) - start )) s, $$($(cpu_seconds) $$record) CPU s"; rm -f $$record; exit $$status
 
-.PHONY: all venv cells extract liberty views-update platform block antenna timing pin-access unit built-checks signoff pending test library clean
+QA_LIBRARIES := sky130_dc_sc_lv sky130_fd_sc_hd sky130hs
+
+.PHONY: all venv cells extract liberty views-update platform block antenna timing pin-access unit qa built-checks signoff pending test library clean
 
 all: library
 
@@ -68,6 +70,20 @@ pin-access: block
 unit:
 	$(call timed,unit,$(PYTHON) -m pytest -q -m 'not built')
 
+# datumcheck on the project's cells and on two of the kit's libraries; the project's must be
+# clean, the kit's may have findings, and a check that cannot run fails on every library
+qa: cells
+	@mkdir -p $(BUILD)/qa reports
+	$(call timed,qa,failed=0; commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- datumcheck qa lef || echo ' with uncommitted changes'); \
+	for library in $(QA_LIBRARIES); do \
+		$(PYTHON) -m datumcheck qa/$$library.toml --report $(BUILD)/qa/$$library >$(BUILD)/qa/$$library.txt 2>&1; status=$$?; \
+		tail -n 1 $(BUILD)/qa/$$library.txt; \
+		if [ $$status -eq 2 ] || { [ $$status -ne 0 ] && [ $$library = sky130_dc_sc_lv ]; }; then \
+			cat $(BUILD)/qa/$$library.txt; echo "qa: datumcheck exited with $$status on $$library" >&2; failed=1; continue; fi; \
+		$(PYTHON) -m datumcheck.summary $(BUILD)/qa/$$library/report.json \
+			--made-by "make qa (datumcheck qa/$$library.toml) on commit $$commit" >reports/$$library.md || failed=1; \
+	done; [ $$failed -eq 0 ])
+
 # checks of the characterised figures against second simulations
 built-checks: liberty
 	$(call timed,built-checks,$(PYTHON) -m pytest -q -m built)
@@ -81,7 +97,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit built-checks signoff antenna timing pending
+test: unit qa built-checks signoff antenna timing pending
 
 library: built-checks signoff pending
 

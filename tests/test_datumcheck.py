@@ -9,7 +9,7 @@ import klayout.rdb as rdb
 import pytest
 
 from cases.datumcheck_case import CELL, write_library
-from datumcheck import lef, rules
+from datumcheck import lef, rules, summary
 from datumcheck.checks import CHECKS
 from datumcheck.cli import main
 from datumcheck.findings import CannotRun
@@ -383,3 +383,20 @@ def test_unknown_site(tmp_path, capsys):
     description.write_text(description.read_text().replace('site = "caselv"', 'site = "nosite"'))
     err = cannot_run(tmp_path, description, capsys)
     assert "case.tlef: no SITE nosite here or in the library's LEF" in err
+
+
+def test_summary(tmp_path):
+    run(write_library(tmp_path / "lib", pin_x=0.245, height=3.335), tmp_path)
+    text = summary.summary(json.loads((tmp_path / "report" / "report.json").read_text()), "a test")
+    assert text.startswith("Written by a test.\n")
+    assert "| grid | grid.height | 1 |" in text and "| grid | grid.pin | 1 |" in text
+    assert "## grid.pin, first 1 of 1" in text
+
+
+@pytest.mark.parametrize("content", ["{", '{"status": "cannot run", "error": "x"}', '{"status": "clean"}', None])
+def test_summary_refuses(tmp_path, capsys, content):
+    path = tmp_path / "report.json"
+    if content is not None:
+        path.write_text(content)
+    assert summary.main([str(path), "--made-by", "a test"]) == 2
+    assert str(path) in capsys.readouterr().err
