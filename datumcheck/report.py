@@ -5,7 +5,6 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
-from datumcheck.findings import Finding
 
 # half size of the marker box drawn at each finding, in um
 MARKER = 0.01

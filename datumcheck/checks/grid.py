@@ -96,7 +96,7 @@ def outline(library, rules, macro, layout, cell):
     if sites != sites.to_integral_value() or sites < 1:
         found.append(Finding.against(
             width_limit, CHECK, cell.name, x, y, float(width),
-            f"outline width {width} is {sites.normalize():f} sites of {width_limit.value}", rule="grid.width"))
+            f"outline width {width} is {sites:.3f} sites of {width_limit.value}", rule="grid.width"))
     if height != height_limit.value:
         found.append(Finding.against(
             height_limit, CHECK, cell.name, x, y, float(height),
