@@ -1,4 +1,4 @@
-"""Liberty functions: parsing, evaluation and Verilog text."""
+"""Liberty functions: parsing and evaluation."""
 
 import re
 
@@ -72,24 +72,6 @@ class Expression:
             self.position += 1
             tree = ("~", tree)
         return tree
-
-
-def render(tree):
-    if isinstance(tree, str):
-        return tree
-    operator, operand = tree
-    if operator == "~":
-        inner = render(operand)
-        return f"~{inner}" if isinstance(operand, str) or operand[0] == "~" else f"~({inner})"
-    parts = []
-    for term in operand:
-        text = render(term)
-        parts.append(text if isinstance(term, str) or term[0] in ("~", operator) else f"({text})")
-    return f" {operator} ".join(parts)
-
-
-def expression(text, names, where):
-    return render(Expression(text, names, where).parse())
 
 
 def evaluate(tree, levels):

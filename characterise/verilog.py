@@ -1,134 +1,125 @@
 import re
-from dataclasses import dataclass, field
 from pathlib import Path
 
-from characterise.function import expression
+from lark.exceptions import LarkError
+from liberty.boolean_functions import parse_boolean_function
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import ArithExpression, EscapedString
+from sympy.logic import boolalg
+
 from characterise.liberty import SUPPLIES
-
-TOKEN = re.compile(r'\s+|\\\n|/\*.*?\*/|"[^"]*"|[{}():;,]|[^\s{}():;,"\\]+', re.S)
-
-
-@dataclass
-class Group:
-    kind: str
-    arguments: list[str]
-    attributes: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    def find(self, kind, name=None):
-        return [group for group in self.groups if group.kind == kind and (name is None or group.arguments[:1] == [name])]
 
 
 # liberty reading
 
-def tokens(text, source):
-    found = []
-    position = 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if match is None:
-            raise ValueError(f"{source}: unreadable text at line {text.count(chr(10), 0, position) + 1}")
-        token = match.group()
-        if not (token.isspace() or token == "\\\n" or token.startswith("/*")):
-            found.append(token)
-        position = match.end()
-    return found
-
-
-def unquote(token):
-    return token[1:-1] if token.startswith('"') else token
-
-
-class Reader:
-    def __init__(self, text, source):
-        self.items = tokens(text, source)
-        self.position = 0
-        self.source = source
-
-    def fail(self, message):
-        raise ValueError(f"{self.source}: {message}")
-
-    def next(self, context):
-        if self.position >= len(self.items):
-            self.fail(f"file ends inside {context}")
-        token = self.items[self.position]
-        self.position += 1
-        return token
-
-    def peek(self):
-        return self.items[self.position] if self.position < len(self.items) else None
-
-    def expect(self, wanted, context):
-        token = self.next(context)
-        if token != wanted:
-            self.fail(f"expected '{wanted}' in {context}, found '{token}'")
-
-    def arguments(self, context):
-        found = []
-        while True:
-            token = self.next(context)
-            if token == ")":
-                return found
-            if token != ",":
-                found.append(unquote(token))
-
-    def statement(self, parent):
-        kind = self.next(parent.kind)
-        context = f"{parent.kind} {kind}"
-        token = self.next(context)
-        if token == ":":
-            parent.attributes[kind] = unquote(self.next(context))
-            if self.peek() == ";":
-                self.position += 1
-            return
-        if token != "(":
-            self.fail(f"expected ':' or '(' after '{kind}', found '{token}'")
-        arguments = self.arguments(context)
-        if self.peek() == "{":
-            self.position += 1
-            group = Group(kind, arguments)
-            self.body(group)
-            parent.groups.append(group)
-            return
-        parent.attributes[kind] = arguments
-        if self.peek() == ";":
-            self.position += 1
-
-    def body(self, group):
-        while self.peek() != "}":
-            if self.peek() is None:
-                self.fail(f"file ends inside {group.kind} ({', '.join(group.arguments)})")
-            self.statement(group)
-        self.position += 1
+def failure(error):
+    inner = error.e if isinstance(error, ExceptionWithLineNum) else error
+    if isinstance(inner, UnexpectedToken):
+        found = "the end of the file" if inner.actual is None else f"'{inner.actual}'"
+        detail = f"expected {inner.expected}, found {found}"
+    elif isinstance(inner, UnexpectedEndOfFile):
+        detail = "the file ends inside a statement"
+    else:
+        detail = str(inner) or type(inner).__name__
+    if isinstance(error, ExceptionWithLineNum):
+        return f"unreadable text at line {error.line_num + 1}: {detail}"
+    return detail
 
 
 def read_liberty(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such Liberty file")
-    reader = Reader(path.read_text(), path)
-    top = Group("file", [])
-    while reader.peek() is not None:
-        reader.statement(top)
-    libraries = top.find("library")
-    if len(libraries) != 1 or not libraries[0].arguments:
-        reader.fail(f"expected one named library group, found {len(libraries)}")
-    return libraries[0]
+    try:
+        library = parse_liberty(path.read_text())
+    except UnicodeDecodeError as error:
+        raise ValueError(f"{path}: not a text file ({error.reason})") from None
+    except LibertyParserError as error:
+        raise ValueError(f"{path}: {failure(error)}") from None
+    if library.group_name != "library" or not library.args:
+        raise ValueError(f"{path}: expected one named library group, found {library.group_name}")
+    return library
+
+
+def plain(value):
+    """A Liberty value as plain text, without the quotes of a string."""
+    return value.value if isinstance(value, (EscapedString, ArithExpression)) else str(value)
+
+
+def argument(group):
+    return plain(group.args[0]) if group.args else ""
+
+
+def attribute(group, key, where, default=None):
+    """One simple attribute of a group as text; a second one of the same name is an error."""
+    found = group.get_attributes(key)
+    if len(found) > 1:
+        raise ValueError(f"{where}: {len(found)} {key} attributes in one {group.group_name} group")
+    return plain(found[0]) if found else default
+
+
+def rows(group, key):
+    """A complex attribute of quoted number lists, such as index_1 or values, as rows of floats."""
+    found = group.get_attributes(key)
+    if len(found) != 1:
+        raise ValueError(f"expected one {key}, found {len(found)}")
+    if not isinstance(found[0], list) or not found[0]:
+        raise ValueError(f"{key} is not a list of quoted rows")
+    return [[float(value) for value in plain(row).split(",")] for row in found[0]]
 
 
 def numbers(group, name, where, second_index=True):
     """index_1, index_2 (empty where the table has none and second_index is False) and values of one table group."""
-    tables = group.find(name)
+    tables = group.get_groups(name)
     if len(tables) != 1:
         raise ValueError(f"{where}: expected one {name} table, found {len(tables)}")
-    found = tables[0].attributes
+    found = tables[0]
     try:
-        first = [float(value) for value in found["index_1"][0].split(",")]
-        second = [float(value) for value in found["index_2"][0].split(",")] if second_index or "index_2" in found else []
-        values = [[float(value) for value in row.split(",")] for row in found["values"]]
-    except (KeyError, IndexError, ValueError) as error:
+        first = rows(found, "index_1")[0]
+        second = rows(found, "index_2")[0] if second_index or "index_2" in found else []
+        values = rows(found, "values")
+    except ValueError as error:
         raise ValueError(f"{where} {name}: unreadable table ({error})") from None
     return first, second, values
+
+
+# functions
+
+OPERATORS = {boolalg.And: "&", boolalg.Or: "|", boolalg.Xor: "^"}
+
+
+def render(function, where):
+    if function.is_Symbol:
+        return function.name
+    if function in (boolalg.true, boolalg.false):
+        return "1'b1" if function == boolalg.true else "1'b0"
+    if isinstance(function, boolalg.Not):
+        operand = function.args[0]
+        inner = render(operand, where)
+        return f"~{inner}" if operand.is_Symbol else f"~({inner})"
+    operator = OPERATORS.get(type(function))
+    if operator is None:
+        raise ValueError(f"{where}: {type(function).__name__} is not a Liberty operator")
+    parts = []
+    for term in function.args:
+        part = render(term, where)
+        parts.append(part if term.is_Symbol or isinstance(term, boolalg.Not) else f"({part})")
+    return f" {operator} ".join(parts)
+
+
+def expression(text, names, where):
+    """A Liberty function as Verilog. The terms of an and, or and xor come in the order that
+    sympy keeps them, which sorts them and need not be the order of the Liberty text."""
+    try:
+        function = parse_boolean_function(text)
+    except LarkError as error:
+        detail = (str(error).splitlines() or [type(error).__name__])[0]
+        raise ValueError(f"{where}: unreadable function '{text}' ({detail})") from None
+    unknown = sorted(symbol.name for symbol in function.free_symbols if symbol.name not in names)
+    if unknown:
+        raise ValueError(f"{where}: '{unknown[0]}' is not an input of the cell in function '{text}'")
+    return render(function, where)
 
 
 def table(group, name, where):
@@ -182,15 +173,15 @@ def timing_checks(cell, pins, inputs, constraint_point):
     windows = {}
     corners = []
     for pin in inputs:
-        for group in pins[pin].find("timing"):
-            kind = group.attributes.get("timing_type", "combinational")
-            related = group.attributes.get("related_pin")
+        for group in pins[pin].get_groups("timing"):
+            kind = attribute(group, "timing_type", f"{cell}/{pin}", "combinational")
             where = f"{cell}/{pin} {kind}"
+            related = attribute(group, "related_pin", where)
             if kind == "combinational":
                 raise ValueError(f"{where}: a combinational timing group on an input pin is not supported")
             if related not in inputs:
                 raise ValueError(f"{where}: related pin '{related}' is not an input")
-            names = [name for name in ("rise_constraint", "fall_constraint") if group.find(name)]
+            names = [name for name in ("rise_constraint", "fall_constraint") if group.get_groups(name)]
             if not names:
                 raise ValueError(f"{where}: no rise_constraint or fall_constraint table")
             entries = {name: constraint_entry(group, name, where, constraint_point) for name in names}
@@ -227,17 +218,18 @@ STORAGE = {"latch": ("data_in", "enable"), "ff": ("next_state", "clocked_on")}
 
 def storage_group(cell, group, inputs):
     """The cell's one latch or ff group as kind, state, complement, data and clock; None without one."""
-    found = [(kind, item) for kind in STORAGE for item in group.find(kind)]
+    found = [(kind, item) for kind in STORAGE for item in group.get_groups(kind)]
     if len(found) > 1:
         raise ValueError(f"{cell}: more than one latch or ff group")
     if not found:
         return None
     kind, item = found[0]
-    if len(item.arguments) != 2:
-        raise ValueError(f"{cell}: {kind} group needs a state and its complement, not {item.arguments}")
+    states = [plain(value) for value in item.args]
+    if len(states) != 2:
+        raise ValueError(f"{cell}: {kind} group needs a state and its complement, not {states}")
     data, clock = STORAGE[kind]
-    stored = {"kind": kind, "state": item.arguments[0], "complement": item.arguments[1],
-              "data": item.attributes.get(data), "clock": item.attributes.get(clock)}
+    stored = {"kind": kind, "state": states[0], "complement": states[1],
+              "data": attribute(item, data, cell), "clock": attribute(item, clock, cell)}
     for role in ("data", "clock"):
         if stored[role] not in inputs:
             raise ValueError(f"{cell}: {kind} {role} '{stored[role]}' is not an input")
@@ -248,12 +240,12 @@ def verilog_text(cell, liberty_path, point, command, ports, constraint_point=(1,
     """Behavioural model of a Liberty cell, with the delays of table point (slew index, load index)
     and the timing check limits of constraint table point (related index, constrained index)."""
     library = read_liberty(liberty_path)
-    library_name = library.arguments[0]
-    found = library.find("cell", cell)
+    library_name = argument(library)
+    found = library.get_groups("cell", cell)
     if len(found) != 1:
         raise ValueError(f"{liberty_path}: expected one cell {cell}, found {len(found)}")
-    pins = {group.arguments[0]: group for group in found[0].find("pin") if group.arguments}
-    directions = {name: group.attributes.get("direction") for name, group in pins.items()}
+    pins = {argument(group): group for group in found[0].get_groups("pin") if group.args}
+    directions = {name: attribute(group, "direction", f"{cell}/{name}") for name, group in pins.items()}
     inputs = [name for name, direction in directions.items() if direction == "input"]
     outputs = [name for name, direction in directions.items() if direction == "output"]
     if len(inputs) + len(outputs) != len(pins):
@@ -273,20 +265,20 @@ def verilog_text(cell, liberty_path, point, command, ports, constraint_point=(1,
     for output in outputs:
         group = pins[output]
         where = f"{cell}/{output}"
-        function = group.attributes.get("function")
+        function = attribute(group, "function", where)
         if not function:
             raise ValueError(f"{where}: output pin has no function")
         assigns.append((output, expression(function, names, where)))
 
-        arcs = group.find("timing")
+        arcs = group.get_groups("timing")
         if not arcs:
             raise ValueError(f"{where}: no timing arc")
         for arc in arcs:
-            related = arc.attributes.get("related_pin")
+            related = attribute(arc, "related_pin", where)
             if related not in inputs:
                 raise ValueError(f"{where}: timing arc from '{related}', which is not an input")
             arc_where = f"{where} from {related}"
-            kind = arc.attributes.get("timing_type", "combinational")
+            kind = attribute(arc, "timing_type", arc_where, "combinational")
             if kind == "combinational":
                 head = f"({related} => {output})"
             elif kind == "rising_edge" and stored is not None:
@@ -306,7 +298,7 @@ def verilog_text(cell, liberty_path, point, command, ports, constraint_point=(1,
                 if corner not in corners:
                     corners.append(corner)
 
-            condition = arc.attributes.get("when")
+            condition = attribute(arc, "when", arc_where)
             prefix = f"if ({expression(condition, inputs, arc_where)}) " if condition else ""
             head = prefix + head
             if any(path.startswith(head + " =") for path in paths):

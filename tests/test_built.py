@@ -6,7 +6,7 @@ import pytest
 
 from characterise import grid, ngspice
 from characterise.model import Corner
-from characterise.verilog import read_liberty, table
+from cases.built_liberty import table_entry
 
 pytestmark = pytest.mark.built
 
@@ -57,12 +57,7 @@ def second_simulation(tmp_path, input_rises):
 
 
 def liberty_entry(group, name):
-    library = read_liberty(ROOT / "build" / "lib" / f"sky130_dc_sc_lv__{TT.name}.lib")
-    pin = library.find("cell", CELL)[0].find("pin", "Y")[0]
-    arcs = [arc for arc in pin.find(group) if arc.attributes.get("related_pin") == "A"]
-    assert len(arcs) == 1, f"expected one {group} group from A"
-    _, _, values = table(arcs[0], name, f"{CELL}/Y {group}")
-    return values[POINT[0]][POINT[1]]
+    return table_entry(ROOT / "build" / "lib" / f"sky130_dc_sc_lv__{TT.name}.lib", CELL, "Y", group, "A", name, POINT)
 
 
 def test_delay_at_another_grid_point(tmp_path):

@@ -6,7 +6,7 @@ import pytest
 
 from characterise import ngspice
 from characterise.model import Corner
-from characterise.verilog import constraint_entry, read_liberty
+from cases.built_liberty import constraint, pin_energy
 
 pytestmark = pytest.mark.built
 
@@ -31,18 +31,11 @@ OUTPUTS = ("q", "qheavy")
 LOADS = {"q": "0.5f", "qheavy": "50f"}
 
 
-def library():
-    return read_liberty(ROOT / "build" / "lib" / f"sky130_dc_sc_lv__{TT.name}.lib").find("cell", CELL)[0]
+TYPICAL = ROOT / "build" / "lib" / f"sky130_dc_sc_lv__{TT.name}.lib"
 
 
 def liberty_constraint(kind, name):
-    pin = library().find("pin", "D")[0]
-    groups = [group for group in pin.find("timing") if group.attributes.get("timing_type") == kind]
-    assert len(groups) == 1, f"expected one {kind} group on D"
-    value, _ = constraint_entry(groups[0], name, f"{CELL}/D {kind}", POINT)
-    index = groups[0].find(name)[0].attributes
-    slews = [float(index[key][0].split(",")[k]) for key, k in zip(("index_1", "index_2"), POINT)]
-    return value, slews
+    return constraint(TYPICAL, CELL, kind, name, POINT)
 
 
 def simulate(tmp_path, name, cases, stop_ns, outputs=OUTPUTS):
@@ -131,13 +124,7 @@ def test_hold_of_d_falling(tmp_path):
 
 
 def liberty_pin_energy(pin_name, when, name):
-    pin = library().find("pin", pin_name)[0]
-    groups = [group for group in pin.find("internal_power") if group.attributes.get("when") == when]
-    assert len(groups) == 1, f"expected one internal_power group on {pin_name} when {when}"
-    table = groups[0].find(name)[0].attributes
-    slews = [float(value) for value in table["index_1"][0].split(",")]
-    values = [float(value) for value in table["values"][0].split(",")]
-    return values[ENERGY_SLEW], slews[ENERGY_SLEW]
+    return pin_energy(TYPICAL, CELL, pin_name, when, name, ENERGY_SLEW)
 
 
 def test_clock_energy_with_d_equal_to_q(tmp_path):

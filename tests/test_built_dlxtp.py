@@ -6,7 +6,7 @@ import pytest
 
 from characterise import ngspice
 from characterise.model import Corner
-from characterise.verilog import constraint_entry, read_liberty
+from cases.built_liberty import constraint, pin_energy
 
 pytestmark = pytest.mark.built
 
@@ -25,15 +25,11 @@ SETTLE_NS = 1000.0
 SHORT = 0.05
 
 
+TYPICAL = ROOT / "build" / "lib" / f"sky130_dc_sc_lv__{TT.name}.lib"
+
+
 def liberty_constraint(kind, name, point):
-    library = read_liberty(ROOT / "build" / "lib" / f"sky130_dc_sc_lv__{TT.name}.lib")
-    pin = library.find("cell", CELL)[0].find("pin", "D")[0]
-    groups = [group for group in pin.find("timing") if group.attributes.get("timing_type") == kind]
-    assert len(groups) == 1, f"expected one {kind} group on D"
-    value, _ = constraint_entry(groups[0], name, f"{CELL}/D {kind}", point)
-    index = groups[0].find(name)[0].attributes
-    slews = [float(index[key][0].split(",")[k]) for key, k in zip(("index_1", "index_2"), point)]
-    return value, slews
+    return constraint(TYPICAL, CELL, kind, name, point)
 
 
 def simulate(tmp_path, name, cases, stop_ns):
@@ -122,13 +118,7 @@ WINDOW_NS = 2000.0
 
 
 def liberty_pin_energy(pin_name, when, name):
-    library = read_liberty(ROOT / "build" / "lib" / f"sky130_dc_sc_lv__{TT.name}.lib")
-    pin = library.find("cell", CELL)[0].find("pin", pin_name)[0]
-    groups = [group for group in pin.find("internal_power") if group.attributes.get("when") == when]
-    assert len(groups) == 1, f"expected one internal_power group on {pin_name} when {when}"
-    table = groups[0].find(name)[0].attributes
-    return (float(table["values"][0].split(",")[ENERGY_SLEW]),
-            float(table["index_1"][0].split(",")[ENERGY_SLEW]))
+    return pin_energy(TYPICAL, CELL, pin_name, when, name, ENERGY_SLEW)
 
 
 def test_data_energy_with_gate_low(tmp_path):

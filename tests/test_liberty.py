@@ -7,7 +7,7 @@ from cases.liberty_case import (CONSTRAINT_SLEWS, CORNER, LOADS, SLEWS, arc, con
                                 inverter, latch, pin_entry, pin_power, tap)
 from characterise.liberty import library_text, number, write_library
 from characterise.model import ConstraintTable, Latch, PinTable, Pin
-from characterise.verilog import read_liberty
+from characterise.verilog import argument, attribute, read_liberty, rows
 
 
 def group(text, head):
@@ -284,28 +284,28 @@ def test_inverter_has_no_constraint_template():
 def test_constraints_read_back(tmp_path):
     path = tmp_path / "latch.lib"
     write_library(CORNER, [latch()], path, "pytest")
-    cell = read_liberty(path).find("cell", "sky130_dc_sc_lv__dlxtp_1")[0]
-    groups = {(pin.arguments[0], timing.attributes["timing_type"]): timing
-              for pin in cell.find("pin") for timing in pin.find("timing")}
+    cell = read_liberty(path).get_group("cell", "sky130_dc_sc_lv__dlxtp_1")
+    groups = {(argument(pin), attribute(timing, "timing_type", "case")): timing
+              for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")}
     assert sorted(groups) == [("D", "hold_falling"), ("D", "setup_falling"), ("GATE", "min_pulse_width"),
                               ("Q", "combinational"), ("Q", "rising_edge")]
     for kind in ("setup_falling", "hold_falling"):
         timing = groups[("D", kind)]
-        assert timing.attributes["related_pin"] == "GATE"
+        assert attribute(timing, "related_pin", "case") == "GATE"
         for name in ("rise_constraint", "fall_constraint"):
-            table = timing.find(name)[0]
-            assert table.arguments == ["constraint_1_3_3"]
-            assert [float(value) for value in table.attributes["index_1"][0].split(",")] == CONSTRAINT_SLEWS
-            assert [float(value) for value in table.attributes["index_2"][0].split(",")] == CONSTRAINT_SLEWS
-            rows = [[float(value) for value in row.split(",")] for row in table.attributes["values"]]
-            assert rows == [[pytest.approx(constraint_entry(kind, name, i, j), rel=1e-9) for j in range(3)] for i in range(3)]
+            table = timing.get_group(name)
+            assert argument(table) == "constraint_1_3_3" and len(table.args) == 1
+            assert rows(table, "index_1") == [CONSTRAINT_SLEWS]
+            assert rows(table, "index_2") == [CONSTRAINT_SLEWS]
+            assert rows(table, "values") == [
+                [pytest.approx(constraint_entry(kind, name, i, j), rel=1e-9) for j in range(3)] for i in range(3)]
     width = groups[("GATE", "min_pulse_width")]
-    assert width.attributes["related_pin"] == "GATE"
-    assert not width.find("fall_constraint")
-    table = width.find("rise_constraint")[0]
-    assert table.arguments == ["constraint_2_3"] and "index_2" not in table.attributes
-    assert [float(value) for value in table.attributes["values"][0].split(",")] == [
-        pytest.approx(constraint_entry("min_pulse_width", "rise_constraint", i), rel=1e-9) for i in range(3)]
+    assert attribute(width, "related_pin", "case") == "GATE"
+    assert not width.get_groups("fall_constraint")
+    table = width.get_group("rise_constraint")
+    assert argument(table) == "constraint_2_3" and "index_2" not in table
+    assert rows(table, "values") == [
+        [pytest.approx(constraint_entry("min_pulse_width", "rise_constraint", i), rel=1e-9) for i in range(3)]]
 
 
 def latch_broken(change):
@@ -412,14 +412,15 @@ def test_flop_group_and_clock():
 def test_flop_constraints_read_back(tmp_path):
     path = tmp_path / "flop.lib"
     write_library(CORNER, [flop()], path, "pytest")
-    cell = read_liberty(path).find("cell", "sky130_dc_sc_lv__dfxtp_1")[0]
-    groups = {(pin.arguments[0], timing.attributes["timing_type"]): timing
-              for pin in cell.find("pin") for timing in pin.find("timing")}
+    cell = read_liberty(path).get_group("cell", "sky130_dc_sc_lv__dfxtp_1")
+    groups = {(argument(pin), attribute(timing, "timing_type", "case")): timing
+              for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")}
     assert sorted(groups) == [("CLK", "min_pulse_width"), ("D", "hold_rising"), ("D", "setup_rising"), ("Q", "rising_edge")]
-    assert all(timing.attributes["related_pin"] == "CLK" for timing in groups.values())
+    assert all(attribute(timing, "related_pin", "case") == "CLK" for timing in groups.values())
     width = groups[("CLK", "min_pulse_width")]
-    assert [float(value) for value in width.find("fall_constraint")[0].attributes["values"][0].split(",")] == [70.1, 70.2, 70.3]
-    assert cell.find("ff")[0].attributes == {"clocked_on": "CLK", "next_state": "D"}
+    assert rows(width.get_group("fall_constraint"), "values") == [[70.1, 70.2, 70.3]]
+    ff = cell.get_group("ff")
+    assert [(item.name, attribute(ff, item.name, "case")) for item in ff.attributes] == [("clocked_on", "CLK"), ("next_state", "D")]
 
 
 def test_input_pin_energy_written(tmp_path):
@@ -428,21 +429,20 @@ def test_input_pin_energy_written(tmp_path):
     template = group(text, 'power_lut_template ("power_inputs_1_7")')
     assert 'variable_1 : "input_transition_time";' in template and "variable_2" not in template
     assert text.count("power_lut_template (") == 2
-    cell = read_liberty(path).find("cell", "sky130_dc_sc_lv__dfxtp_1")[0]
+    cell = read_liberty(path).get_group("cell", "sky130_dc_sc_lv__dfxtp_1")
     found = {}
-    for pin in cell.find("pin"):
-        if pin.attributes["direction"] == "input":
-            for power in pin.find("internal_power"):
-                found[(pin.arguments[0], power.attributes["when"])] = power
+    for pin in cell.get_groups("pin"):
+        if attribute(pin, "direction", "case") == "input":
+            for power in pin.get_groups("internal_power"):
+                found[(argument(pin), attribute(power, "when", "case"))] = power
     assert sorted(found) == [("CLK", "(D & Q) | (!D & !Q)"), ("D", "!CLK"), ("D", "CLK")]
     for (pin, when), power, index in zip(sorted(found), [found[key] for key in sorted(found)], (0, 1, 2)):
-        assert "related_pin" not in power.attributes
+        assert "related_pin" not in power
         for name, field in (("rise_power", "rise_energy"), ("fall_power", "fall_energy")):
-            table = power.find(name)[0]
-            assert table.arguments == ["power_inputs_1_7"] and "index_2" not in table.attributes
-            assert [float(value) for value in table.attributes["index_1"][0].split(",")] == SLEWS
-            assert [float(value) for value in table.attributes["values"][0].split(",")] == [
-                pytest.approx(pin_entry(field, i, index), rel=1e-9) for i in range(7)]
+            table = power.get_group(name)
+            assert argument(table) == "power_inputs_1_7" and len(table.args) == 1 and "index_2" not in table
+            assert rows(table, "index_1") == [SLEWS]
+            assert rows(table, "values") == [[pytest.approx(pin_entry(field, i, index), rel=1e-9) for i in range(7)]]
 
 
 def test_latch_input_pin_energy_written():

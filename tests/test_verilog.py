@@ -1,11 +1,12 @@
 import re
 
 import pytest
+from sympy import Implies, symbols
 
 from cases.liberty_case import CORNER, arc, flop, inverter, latch
 from characterise.liberty import write_library
 from characterise.model import Pin
-from characterise.verilog import delay, expression, limit, verilog_text, write_verilog
+from characterise.verilog import delay, expression, limit, render, verilog_text, write_verilog
 
 CELL = "sky130_dc_sc_lv__inv_1"
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
@@ -73,7 +74,60 @@ def test_truncated(liberty, fraction):
 
     # without a fraction, only the closing brace of the library goes
     liberty.write_text(text[:int(len(text) * fraction)] if fraction else text.rstrip()[:-1])
-    with pytest.raises(ValueError, match="file ends inside|unreadable text"):
+    with pytest.raises(ValueError, match=r"case\.lib: unreadable text at line \d+"):
+        verilog_text(CELL, liberty, (2, 3), "pytest", PORTS)
+
+
+def test_garbled_line(liberty):
+    lines = liberty.read_text().splitlines(keepends=True)
+    number = next(index for index, line in enumerate(lines) if 'direction : "input";' in line) + 1
+    lines[number - 1] = lines[number - 1].replace('"input";', '"input" "output";')
+    liberty.write_text("".join(lines))
+    with pytest.raises(ValueError, match=rf"case\.lib: unreadable text at line {number}: expected"):
+        verilog_text(CELL, liberty, (2, 3), "pytest", PORTS)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "unreadable text at line 1"),
+    ('cell ("sky130_dc_sc_lv__inv_1") {\n}\n', "expected one named library group, found cell"),
+    ('library ("one") {\n}\nlibrary ("two") {\n}\n', "not contain exactly one top group"),
+    ('library ("one") {\n  cell ("two") {\n    pin (A[1:2:3]) {\n    }\n  }\n}\n', "unreadable text at line 3: Invalid bus pins"),
+])
+def test_unreadable_library(tmp_path, text, message):
+    path = tmp_path / "case.lib"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        verilog_text(CELL, path, (2, 3), "pytest", PORTS)
+
+
+def test_not_text(tmp_path):
+    path = tmp_path / "case.lib"
+    path.write_bytes(b"library (\xff\xfe) {\n}\n")
+    with pytest.raises(ValueError, match="case.lib: not a text file"):
+        verilog_text(CELL, path, (2, 3), "pytest", PORTS)
+
+
+def test_second_attribute(liberty):
+    text = liberty.read_text()
+    old = 'timing_type : "combinational";'
+    assert text.count(old) == 1
+    liberty.write_text(text.replace(old, old + "\n" + old))
+    with pytest.raises(ValueError, match="inv_1/Y from A: 2 timing_type attributes in one timing group"):
+        verilog_text(CELL, liberty, (2, 3), "pytest", PORTS)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('values("0.2010000000', 'values("0.2O10000000'),
+    ('values("0.2010000000', 'values("0.2010000000,'),
+    ("index_1(", "index_3("),
+    ('values("0.2010000000', 'values : 0.2010000000; values_2("0.2010000000'),
+])
+def test_unreadable_table(liberty, old, new):
+    text = liberty.read_text()
+    start = text.index("cell_rise (")
+    assert old in text[start:]
+    liberty.write_text(text[:start] + text[start:].replace(old, new, 1))
+    with pytest.raises(ValueError, match="unreadable table"):
         verilog_text(CELL, liberty, (2, 3), "pytest", PORTS)
 
 
@@ -147,18 +201,36 @@ def test_delay(value, text):
     ("(!A)", "~A"),
     ("A", "A"),
     ("!(A & B)", "~(A & B)"),
-    ("(A&B)|(!A&C)", "(A & B) | (~A & C)"),
-    ("A ^ B & C", "(A ^ B) & C"),
+    ("(A&B)|(!A&C)", "(A & B) | (C & ~A)"),
+    ("A ^ B & C", "C & (A ^ B)"),
     ("A | B ^ C", "A | (B ^ C)"),
+    ("B | A", "A | B"),
+    ("A B", "A & B"),
+    ("(A & B)'", "~(A & B)"),
+    ("A + 1", "1'b1"),
+    ("0", "1'b0"),
 ])
 def test_expression(function, text):
     assert expression(function, ["A", "B", "C"], "case") == text
 
 
-@pytest.mark.parametrize("function", ["(A & D)", "(A &", "A B", "((A)", ""])
-def test_bad_expression(function):
-    with pytest.raises(ValueError, match="case"):
+@pytest.mark.parametrize("function, message", [
+    ("(A & D)", "'D' is not an input of the cell"),
+    ("(A &", "unreadable function"),
+    ("A B)", "unreadable function"),
+    ("((A)", "unreadable function"),
+    ("A[0]", "unreadable function"),
+    ("", "unreadable function"),
+])
+def test_bad_expression(function, message):
+    with pytest.raises(ValueError, match=f"^case: {message}"):
         expression(function, ["A", "B", "C"], "case")
+
+
+def test_operator_outside_liberty():
+    first, second = symbols("A B")
+    with pytest.raises(ValueError, match="case: Implies is not a Liberty operator"):
+        render(Implies(first, second), "case")
 
 
 LATCH = "sky130_dc_sc_lv__dlxtp_1"
