@@ -1256,3 +1256,12 @@ laygo2 0.6.9 serves only as the layout database and grid engine. Its GDS
 writer ignores the unit scale, drops instance transforms, leaves referenced
 cells out and puts labels on layer 0, so gdstk is used there instead, both for
 the leaf devices and for writing the GDS. GDS is never committed.
+
+The Verilog model of each logic cell is written by characterise/verilog.py from
+the typical Liberty, which it reads with the liberty-parser package (version
+0.0.29). The same package parses the output functions and the when conditions
+into sympy expressions, so the terms of an and, or or xor are written in
+sympy's sorted order, which need not be the order of the Liberty text. For
+example ``(A&B)|(!A&C)`` is written as ``(A & B) | (C & ~A)``. A Liberty file
+that cannot be read stops the writer with a message that names the file and,
+for a syntax error, the line.
