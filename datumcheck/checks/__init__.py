@@ -1,3 +1,3 @@
-from datumcheck.checks import grid
+from datumcheck.checks import grid, lef
 
-CHECKS = {"grid": grid.run}
+CHECKS = {"grid": grid.run, "lef": lef.run}
