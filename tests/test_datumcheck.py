@@ -20,6 +20,9 @@ KIT = Path(os.environ["PDK_ROOT"]) / os.environ["PDK"]
 
 
 def run(description, tmp_path, *options):
+    # the lef check has cases of its own; these cases are drawn for the grid check
+    if "--check" not in options:
+        options = ("--check", "grid", *options)
     status = main([str(description), "--report", str(tmp_path / "report"), *options])
     data = json.loads((tmp_path / "report" / "report.json").read_text())
     assert data["exit"] == status
