@@ -1,8 +1,8 @@
-Written by make qa (datumcheck qa/sky130_fd_sc_hd.toml) on commit 29b5ac6.
+Written by make qa (datumcheck qa/sky130_fd_sc_hd.toml) on commit 7e5dead with uncommitted changes.
 
 # datumcheck on sky130_fd_sc_hd
 
-`datumcheck qa/sky130_fd_sc_hd.toml --report build/qa/sky130_fd_sc_hd` exited with 1: 1127 findings in 319 of 437 cells, 6 items not checked, checks grid.
+`datumcheck qa/sky130_fd_sc_hd.toml --report build/qa/sky130_fd_sc_hd` exited with 1: 1591 findings in 437 of 437 cells, 15 items not checked, checks grid, lef.
 
 | Check | Rule | Findings | Limit from |
 | --- | --- | --- | --- |
@@ -10,6 +10,14 @@ Written by make qa (datumcheck qa/sky130_fd_sc_hd.toml) on commit 29b5ac6.
 | grid | grid.outline | 10 | qa/sky130_fd_sc_hd.toml:6 |
 | grid | grid.pin | 1109 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:69 |
 | grid | grid.vertex | 4 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:29 |
+| lef | lef.antenna_diff_area | 5 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:83 |
+| lef | lef.cover | 4 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef:48027 |
+| lef | lef.outline | 10 | qa/sky130_fd_sc_hd.toml:6 |
+| lef | lef.pin_net | 1 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef:3498 |
+| lef | lef.site | 4 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:47 |
+| lef | lef.size | 7 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef:28905 |
+| lef | lef.symmetry | 427 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef:38 |
+| lef | lef.verilog_pins | 6 | $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef:54541 |
 
 ## grid.height, first 4 of 4
 
@@ -49,9 +57,84 @@ Written by make qa (datumcheck qa/sky130_fd_sc_hd.toml) on commit 29b5ac6.
 | sky130_fd_sc_hd__a2111oi_1 | 2.145 | 0.103 | 0.002 | 0.005 | vertex (2.145, 0.103) on layer 122/16 is off the 0.005 grid |
 | sky130_fd_sc_hd__a2111oi_1 | 2.145 | -0.067 | 0.002 | 0.005 | vertex (2.145, -0.067) on layer 122/16 is off the 0.005 grid |
 
+## lef.antenna_diff_area, first 5 of 5
+
+| Cell | x | y | Measured | Limit | Message |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__conb_1 |  |  |  | 0 | output pin HI on line 14330 has no ANTENNADIFFAREA |
+| sky130_fd_sc_hd__conb_1 |  |  |  | 0 | output pin LO on line 14338 has no ANTENNADIFFAREA |
+| sky130_fd_sc_hd__macro_sparecell |  |  |  | 0 | output pin LO on line 29959 has no ANTENNADIFFAREA |
+| sky130_fd_sc_hd__probe_p_8 |  |  |  | 0 | output pin X on line 48078 has no ANTENNADIFFAREA |
+| sky130_fd_sc_hd__probec_p_8 |  |  |  | 0 | output pin X on line 48218 has no ANTENNADIFFAREA |
+
+## lef.cover, first 4 of 4
+
+| Cell | x | y | Measured | Limit | Message |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__probe_p_8 | 2.76 | 1.947 | 0.0151 | 0 | met5 of 0.0151 um2 at (2.760, 1.947) is under no PIN or OBS |
+| sky130_fd_sc_hd__probec_p_8 | 4.46 | -0.305 | 0.05 | 0 | met5 of 0.05 um2 at (4.460, -0.305) is under no PIN or OBS |
+| sky130_fd_sc_hd__probec_p_8 | 1.11 | 1.36 | 0.16 | 0 | met5 of 0.16 um2 at (1.110, 1.360) is under no PIN or OBS |
+| sky130_fd_sc_hd__probec_p_8 | 4.46 | 3.025 | 0.05 | 0 | met5 of 0.05 um2 at (4.460, 3.025) is under no PIN or OBS |
+
+## lef.outline, first 5 of 10
+
+| Cell | x | y | Measured | Limit | Message |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__fill_1 |  |  |  | [236, 0] | no shape on the outline layer 236/0 of sky130_fd_sc_hd.gds |
+| sky130_fd_sc_hd__fill_2 |  |  |  | [236, 0] | no shape on the outline layer 236/0 of sky130_fd_sc_hd.gds |
+| sky130_fd_sc_hd__fill_4 |  |  |  | [236, 0] | no shape on the outline layer 236/0 of sky130_fd_sc_hd.gds |
+| sky130_fd_sc_hd__fill_8 |  |  |  | [236, 0] | no shape on the outline layer 236/0 of sky130_fd_sc_hd.gds |
+| sky130_fd_sc_hd__probec_p_8 |  |  |  | [236, 0] | no shape on the outline layer 236/0 of sky130_fd_sc_hd.gds |
+
+## lef.pin_net, first 1 of 1
+
+| Cell | x | y | Measured | Limit | Message |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__a31oi_2 | 2.99 | 1.16 | an unlabelled net | A1 | PIN A1 li1 shape on line 3498 lies on li1 of an unlabelled net |
+
+## lef.site, first 4 of 4
+
+| Cell | x | y | Measured | Limit | Message |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 0 | 0 | 2.72 | 5.44 | GDS outline height 2.720 is not the height of SITE unithddbl |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 | 0 | 2.72 | 5.44 | GDS outline height 2.720 is not the height of SITE unithddbl |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 0 | 0 | 2.72 | 5.44 | GDS outline height 2.720 is not the height of SITE unithddbl |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | 0 | 0 | 2.72 | 5.44 | GDS outline height 2.720 is not the height of SITE unithddbl |
+
+## lef.size, first 5 of 7
+
+| Cell | x | y | Measured | Limit | Message |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | 0 | 0 | 2.72 | 5.44 | LEF SIZE height 5.440 is not the GDS outline height 2.720 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | 0 | 0 | 2.72 | 5.44 | LEF SIZE height 5.440 is not the GDS outline height 2.720 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | 0 | 0 | 2.72 | 5.44 | LEF SIZE height 5.440 is not the GDS outline height 2.720 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 0 | 0 | 2.72 | 5.44 | LEF SIZE height 5.440 is not the GDS outline height 2.720 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | 0 | 0 | 2.72 | 5.44 | LEF SIZE height 5.440 is not the GDS outline height 2.720 |
+
+## lef.symmetry, first 5 of 427
+
+| Cell | x | y | Measured | Limit | Message |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__a2111o_1 | 0 | 0 | R90 | X Y | SYMMETRY R90 on an outline of 4.140 by 2.720, which a quarter turn does not fit |
+| sky130_fd_sc_hd__a2111o_2 | 0 | 0 | R90 | X Y | SYMMETRY R90 on an outline of 4.600 by 2.720, which a quarter turn does not fit |
+| sky130_fd_sc_hd__a2111o_4 | 0 | 0 | R90 | X Y | SYMMETRY R90 on an outline of 7.820 by 2.720, which a quarter turn does not fit |
+| sky130_fd_sc_hd__a2111oi_0 | 0 | 0 | R90 | X Y | SYMMETRY R90 on an outline of 3.220 by 2.720, which a quarter turn does not fit |
+| sky130_fd_sc_hd__a2111oi_1 | 0 | 0 | R90 | X Y | SYMMETRY R90 on an outline of 3.680 by 2.720, which a quarter turn does not fit |
+
+## lef.verilog_pins, first 5 of 6
+
+| Cell | x | y | Measured | Limit | Message |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__tapvgnd2_1 |  |  | VNB | VGND VPB VPWR | Verilog $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v:146195 has pins VNB that the LEF lacks |
+| sky130_fd_sc_hd__tapvgnd2_1 |  |  | VNB | VGND VPB VPWR | Verilog $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v:146247 has pins VNB that the LEF lacks |
+| sky130_fd_sc_hd__tapvgnd_1 |  |  | VNB | VGND VPB VPWR | Verilog $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v:146436 has pins VNB that the LEF lacks |
+| sky130_fd_sc_hd__tapvgnd_1 |  |  | VNB | VGND VPB VPWR | Verilog $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v:146488 has pins VNB that the LEF lacks |
+| sky130_fd_sc_hd__tapvpwrvgnd_1 |  |  | VNB VPB | VGND VPWR | Verilog $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v:146675 has pins VNB VPB that the LEF lacks |
+
 ## Not checked
 
 | Check | Reason | Items | First |
 | --- | --- | --- | --- |
 | grid | no li1 label 67/5 of this name | 5 | sky130_fd_sc_hd__a211oi_4 pin B1 |
 | grid | no li1 pin shape 67/16 under its label | 1 | sky130_fd_sc_hd__dfbbp_1 pin RESET_B |
+| lef | /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib holds no cell of this name, and the cell has no signal pin | 9 | sky130_fd_sc_hd__fill_1 Liberty pins |
