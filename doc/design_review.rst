@@ -117,18 +117,20 @@ a later part is marked as not run yet.
      - Widths and spacings come from the KLayout sign-off deck with their
        rule IDs, the latch-up reach from the Magic tech file, and other rules
        from datumcheck's own table citing the rule manual.
-     - Cases with an lvtn gap of 0.375 and 0.38, and a deck without lvtn.2
-       that must exit 2. Part of datumcheck, not run yet.
+     - The case of a deck without lvtn.2, which exits 2 in the unit tests,
+       and the rule sources of datumcheck. The lvtn gap cases of 0.375 and
+       0.38 belong to the wells and taps check and are not run yet.
    * - R10
      - The sky130hs technology LEF has no track OFFSET, so offsets read from
        it come out as 0 and put every pin 0.24 off its track.
      - blocks CI
      - Track offsets come from the platform's make_tracks.tcl where the LEF
        has none.
-     - In part now. The row template uses the make_tracks.tcl offsets (li1
-       columns at x 0.24, met1 tracks at y 0.185). The datumcheck pin cases
-       at plus and minus 0.005 and a garbled make_tracks.tcl that must exit 2
-       belong to datumcheck and are not run yet.
+     - The row template uses the make_tracks.tcl offsets (li1 columns at x
+       0.24, met1 tracks at y 0.185). datumcheck's grid cases of a pin one
+       grid step to each side of its column and on it, and a garbled
+       make_tracks.tcl that exits 2, run in the unit tests, and the fault
+       pin_off_track in ``signoff run``.
    * - R11
      - sky130hs ships LEF, GDS and Liberty only, so a cross-view pin check
        that needs CDL and Verilog would exit 2 or be skipped silently.
@@ -136,8 +138,9 @@ a later part is marked as not run yet.
      - The library description lists the views it ships. A view not shipped
        is reported as not checked with that reason, and a named missing file
        exits 2.
-     - The CI step of datumcheck on three libraries, and a case naming a
-       missing file. Part of datumcheck, not run yet.
+     - ``make qa`` in CI, where the sky130hs description ships no Verilog
+       and no CDL and each is reported as not checked, and the unit cases of
+       an unshipped view and of a named missing file, which exits 2.
    * - R12
      - The flow's buffer removal in global placement can take buf_2 and
        inv_2 out of the structural block, so a row cell goes unused.

@@ -1,4 +1,4 @@
-Written by make qa (datumcheck qa/sky130hs.toml) on commit 7e5dead with uncommitted changes.
+Written by make qa (datumcheck qa/sky130hs.toml) on commit cfb893e.
 
 # datumcheck on sky130_fd_sc_hs
 
