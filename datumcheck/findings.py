@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 from decimal import Decimal
+from pathlib import Path
 
 
 class CannotRun(Exception):
@@ -11,6 +12,14 @@ class CannotRun(Exception):
         self.line = line
         place = f"{self.path}:{line}" if line else self.path
         super().__init__(f"{place}: {reason}")
+
+
+def read_text(path):
+    """A file that the run needs, as text; one that cannot be read stops the run."""
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CannotRun(path, f"cannot read: {error}") from None
 
 
 @dataclass(frozen=True)

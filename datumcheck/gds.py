@@ -42,6 +42,12 @@ class Cells:
         raise CannotRun(description, f"no GDS file of the library holds layer {layer}/{datatype}", line)
 
 
+def outline_box(layout, cell, outline):
+    """The box of the cell's shapes on the outline layer, empty where it has none."""
+    index = layout.find_layer(*outline)
+    return cell.bbox(index) if index is not None else db.Box()
+
+
 def database_unit(layout):
     # GDS stores the unit as a double, so 0.001 can come back as 0.0009999999999999998
     return Decimal(f"{layout.dbu:.12g}")

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from datumcheck.findings import CannotRun
+from datumcheck.findings import CannotRun, read_text
 
 # blocks that end with END and their own name, by the block they sit in
 NAMED_BLOCKS = {
@@ -88,6 +88,8 @@ class Site:
     height: Decimal
     file: str
     line: int
+    # the whole SITE block, for its CLASS and SYMMETRY with their lines
+    block: Block | None = None
 
 
 @dataclass
@@ -100,6 +102,7 @@ class Layer:
     pitch: Statement | None = None
     offset: Statement | None = None
     width: Statement | None = None
+    statements: list = field(default_factory=list)
 
 
 @dataclass
@@ -280,11 +283,7 @@ def shapes(block, path):
 
 def read(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CannotRun(path, f"cannot read: {error}") from None
-    return interpret(parse(text, path), path)
+    return interpret(parse(read_text(path), path), path)
 
 
 def interpret(top, path):
@@ -323,11 +322,11 @@ def site(block, path):
         raise CannotRun(path, "SIZE wants width BY height", size.line)
     width = number(size.words[0], path, size.line)
     height = number(size.words[2], path, size.line)
-    return Site(block.name, width, height, str(path), size.line)
+    return Site(block.name, width, height, str(path), size.line, block)
 
 
 def layer(block, path):
-    result = Layer(block.name, str(path), block.line)
+    result = Layer(block.name, str(path), block.line, statements=block.statements)
     for statement in block.statements:
         if statement.keyword == "TYPE" and statement.words:
             result.type = statement.words[0]

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from datumcheck.findings import CannotRun
+from datumcheck.findings import CannotRun, read_text
 
 VIEWS = ("lef", "gds", "liberty", "verilog", "cdl")
 TAP_POLICIES = ("separate", "integrated")
@@ -84,10 +84,7 @@ def readable(file, path, line):
 
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CannotRun(path, f"cannot read: {error}") from None
+    text = read_text(path)
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -5,7 +5,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from datumcheck import lef as lef_reader
-from datumcheck.findings import CannotRun
+from datumcheck.findings import CannotRun, read_text
 
 OWN_TABLE = Path(__file__).resolve().parent / "kit_rules.toml"
 
@@ -38,13 +38,6 @@ def decimal(text, path, line):
     if not value.is_finite() or value < 0:
         raise CannotRun(path, f"{text.strip()} is not a length", line)
     return value
-
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CannotRun(path, f"cannot read: {error}") from None
 
 
 def read_deck(path):

@@ -5,6 +5,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from datumcheck.report import number
+
 FIRST = 5
 
 
@@ -16,12 +18,6 @@ def short(text):
         if root:
             text = text.replace(root + "/", f"${name}/")
     return text
-
-
-def number(value):
-    if isinstance(value, float):
-        return f"{value:.4f}".rstrip("0").rstrip(".")
-    return "" if value is None else str(value)
 
 
 def summary(data, made_by):

@@ -1,11 +1,10 @@
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
-from datumcheck.findings import CannotRun
+from datumcheck.findings import CannotRun, read_text
 
 DIRECTIONS = ("input", "output", "inout")
 VERILOG_WORDS = {"input", "output", "inout", "wire", "reg", "logic", "signed", "tri", "supply0", "supply1", "wand", "wor"}
@@ -22,13 +21,6 @@ class Entry:
     pins: dict = field(default_factory=dict)
 
 
-def text_of(path):
-    try:
-        return Path(path).read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CannotRun(path, f"cannot read: {error}") from None
-
-
 def plain(value):
     if isinstance(value, EscapedString):
         value = value.value
@@ -37,7 +29,7 @@ def plain(value):
 
 def liberty(path):
     try:
-        library = parse_liberty(text_of(path))
+        library = parse_liberty(read_text(path))
     except ExceptionWithLineNum as error:
         raise CannotRun(path, f"not a Liberty file: {error.e}", error.line_num + 1) from None
     except LibertyParserError as error:
@@ -78,7 +70,7 @@ def names(text):
 
 
 def verilog(path):
-    text = without_comments(text_of(path))
+    text = without_comments(read_text(path))
     cells = {}
     matched = 0
     for match in MODULE.finditer(text):
@@ -111,7 +103,7 @@ def verilog(path):
 
 
 def cdl(path):
-    lines = text_of(path).splitlines()
+    lines = read_text(path).splitlines()
     statements = []
     for number, line in enumerate(lines, start=1):
         stripped = line.strip()

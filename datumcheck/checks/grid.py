@@ -3,7 +3,7 @@ from decimal import Decimal
 import klayout.db as db
 
 from datumcheck.findings import CannotRun, Finding, NotChecked
-from datumcheck.gds import Cells, database_unit, in_units
+from datumcheck.gds import Cells, database_unit, in_units, outline_box
 from datumcheck.rules import Limit
 
 CHECK = "grid"
@@ -80,8 +80,7 @@ def outline(library, rules, macro, layout, cell):
         width_limit, height_limit = rules.site(site_name)
     except CannotRun:
         raise CannotRun(macro.file, f"MACRO {macro.name} names SITE {site_name}, which no LEF of the library defines", macro.line) from None
-    layer = layout.find_layer(*library.outline)
-    box = cell.bbox(layer) if layer is not None else db.Box()
+    box = outline_box(layout, cell, library.outline)
     if box.empty():
         described = Limit(library.outline, "outline", str(library.description), library.line_of("outline"))
         return [Finding.against(described, CHECK, cell.name, None, None, None,

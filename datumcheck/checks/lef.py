@@ -5,8 +5,8 @@ import klayout.db as db
 from datumcheck import lef as lef_reader
 from datumcheck import views as view_reader
 from datumcheck.findings import CannotRun, Finding, NotChecked
-from datumcheck.gds import Cells, database_unit
-from datumcheck.rules import Limit, read_text
+from datumcheck.gds import Cells, database_unit, outline_box
+from datumcheck.rules import Limit
 
 CHECK = "lef"
 POWER_USES = ("POWER", "GROUND")
@@ -20,7 +20,7 @@ def run(library, rules):
     cells = Cells(library.gds_files)
     cells.require_layer(*library.outline, library.description, library.line_of("outline"))
     layers = Layers(rules)
-    antenna = antenna_rule(library.technology_lef)
+    antenna = antenna_rule(rules.technology)
     macros = rules.macros()
 
     results = []
@@ -40,8 +40,7 @@ def run(library, rules):
 
 def frame(library, rules, macro, layout, cell, path):
     unit = database_unit(layout)
-    index = layout.find_layer(*library.outline)
-    box = cell.bbox(index) if index is not None else db.Box()
+    box = outline_box(layout, cell, library.outline)
     if box.empty():
         described = Limit(library.outline, "lef.outline", str(library.description), library.line_of("outline"))
         return [Finding.against(described, CHECK, macro.name, None, None, None,
@@ -93,10 +92,7 @@ def site_block(rules, name):
     """The SITE block of a LEF of the library, for its CLASS and SYMMETRY with their lines."""
     for lef in [rules.technology] + rules.lef:
         if name in lef.sites:
-            top = lef_reader.parse(read_text(lef.file), lef.file)
-            for block in top.blocks:
-                if block.kind == "SITE" and block.name == name:
-                    return lef.file, block
+            return lef.file, lef.sites[name].block
     return None, None
 
 
@@ -147,18 +143,15 @@ def site_and_class(library, rules, macro, x, y, width, height):
 
 # antenna areas and directions of signal pins
 
-def antenna_rule(path):
+def antenna_rule(technology):
     """The technology LEF's antenna ratios, by layer; the antenna areas of the pins serve them."""
-    top = lef_reader.parse(read_text(path), path)
     ratios = {}
-    for block in top.blocks:
-        if block.kind != "LAYER":
-            continue
-        for statement in block.statements:
+    for layer in technology.layers.values():
+        for statement in layer.statements:
             if statement.keyword.startswith("ANTENNA") and statement.keyword.endswith("RATIO"):
-                ratios.setdefault(block.name, Limit(statement.keyword, "", str(path), statement.line))
+                ratios.setdefault(layer.name, Limit(statement.keyword, "", technology.file, statement.line))
     if not ratios:
-        raise CannotRun(path, "no antenna ratio on any layer, so the pins' antenna areas have no rule to serve")
+        raise CannotRun(technology.file, "no antenna ratio on any layer, so the pins' antenna areas have no rule to serve")
     return ratios
 
 
@@ -258,7 +251,7 @@ def nets(layers, layout, cell):
     circuit = extractor.netlist().circuit_by_name(cell.name)
     found = []
     if circuit is None:
-        return found, metal, extractor
+        return found
     for net in circuit.each_net():
         shapes = {name: extractor.shapes_of_net(net, metal[name], True) for name in metal}
         found.append((net, set(), shapes))
@@ -278,7 +271,7 @@ def nets(layers, layout, cell):
                     if net is not None and net.cluster_id in by_id:
                         by_id[net.cluster_id].add(shape.text_string)
                 iterator.next()
-    return found, metal, extractor
+    return found
 
 
 def port_region(shapes, unit, origin):
@@ -301,7 +294,7 @@ def metal(layers, macro, layout, cell):
     # the LEF puts the outline corner at 0 0, and the GDS at minus ORIGIN
     origin = tuple(-value for value in (macro.origin or (Decimal(0), Decimal(0))))
     area = float(unit * unit)
-    found_nets, _, _ = nets(layers, layout, cell)
+    found_nets = nets(layers, layout, cell)
     drawn = {name: region(layout, cell, number) for name, number in layers.routing}
     found = []
 
@@ -315,17 +308,17 @@ def metal(layers, macro, layout, cell):
             for shape in port:
                 if shape.layer not in layers.names:
                     continue
-                port = port_region([shape], unit, origin)
-                covered[shape.layer] += port
+                placed = port_region([shape], unit, origin)
+                covered[shape.layer] += placed
                 limit = Limit(pin.name, "lef.pin_net", macro.file, shape.line)
-                bare = port - drawn[shape.layer]
+                bare = placed - drawn[shape.layer]
                 if not bare.is_empty():
                     x, y = place(bare)
                     found.append(Finding.against(limit, CHECK, macro.name, x, y, round(bare.area() * area, 6),
                                                  f"PIN {pin.name} {shape.layer} shape on line {shape.line} has "
                                                  f"{bare.area() * area:.6g} um2 with no {shape.layer} under it", rule="lef.pin_metal"))
                 for net, names, shapes in found_nets:
-                    overlap = shapes[shape.layer] & port
+                    overlap = shapes[shape.layer] & placed
                     if overlap.is_empty() or pin.name in names:
                         continue
                     other = ", ".join(sorted(names)) if names else "an unlabelled net"
