@@ -6,7 +6,7 @@ from characterise.cells import CellSpec
 START_NS = 1.0
 SELF_LOAD_PF = 0.002
 SETTLE_SPANS = 25
-STEPS_PER_SPAN = 50
+STEPS_PER_STAGE = 50
 # leakage after an edge is averaged over the last tenth of the window, because a
 # single sample of the supply current carries the ringing of trapezoidal integration
 QUIET_SHARE = 0.1
@@ -34,12 +34,19 @@ def _sources(spec: CellSpec, driven):
     return lines
 
 
+def stage_ns(spec: CellSpec, process, load_pf):
+    """Settling time of one stage into the load and the cell's own capacitance."""
+    return spec.tau_ns_per_ff[process] * (load_pf + SELF_LOAD_PF) * 1000
+
+
 def timing_window(spec: CellSpec, process, slew_ns, load_pf):
-    """Transient length and largest step for one point, from the expected settling time."""
-    ramp = slew_ns / 0.6
-    span = ramp + spec.tau_ns_per_ff[process] * (load_pf + SELF_LOAD_PF) * 1000
-    stop = START_NS + ramp + SETTLE_SPANS * span
-    return stop, span / STEPS_PER_SPAN
+    """Transient length and largest step for one point: the input's ramp, then SETTLE_SPANS stage times.
+
+    The step follows the stage time and not the ramp, because the output's own edge stays
+    short under a slow input; a step tied to a 2 us ramp doubled a flop's 20 to 80% edge.
+    """
+    stage = stage_ns(spec, process, load_pf)
+    return START_NS + slew_ns / 0.6 + SETTLE_SPANS * stage, stage / STEPS_PER_STAGE
 
 
 def arc_deck(spec: CellSpec, arc, corner, netlist, slews, loads):

@@ -16,16 +16,20 @@ RAIL_SHARE = 0.1
 PUSH_OUT = 1.1
 LEAKAGE_NS = 1e6
 FIRST_CYCLE_SPANS = 25
-SLOW_RAMP_STEPS = 200
+# in a constraint trial the cell's own stage time sets the step, the floor and the time its
+# storage nodes get to settle, and the load adds only the output's settling
+OWN_SETTLE_SPANS = 100
+OUTPUT_SPANS = 5
+STEPS_PER_OWN_STAGE = 10
 WAVE_POINTS = 7
 POWER_FIGURES = ("charge", "after", "low", "high")
 
 STATE = ("tgate", "ending", "probe", "part")
 
 
-def stage_ns(spec: CellSpec, process, load_pf):
-    """Settling time of one stage into the load and the cell's own capacitance."""
-    return spec.tau_ns_per_ff[process] * (load_pf + decks.SELF_LOAD_PF) * 1000
+def own_stage_ns(spec: CellSpec, process):
+    """Stage time at the smallest load, which sets the pace of the cell's internal nodes."""
+    return decks.stage_ns(spec, process, grid.loads()[0])
 
 
 def _instance(spec: CellSpec):
@@ -39,7 +43,7 @@ def _output(spec: CellSpec):
 def _conditioning(spec: CellSpec, process):
     """Times in ns at which the enable falls after writing the stored value, D then changes, and both have settled."""
     ramp = CONDITION_SLEW_NS / 0.6
-    settle = decks.SETTLE_SPANS * stage_ns(spec, process, grid.loads()[0])
+    settle = decks.SETTLE_SPANS * own_stage_ns(spec, process)
     fall = LEAD_NS
     change = fall + ramp + settle
     return fall, change, change + ramp + settle
@@ -50,17 +54,17 @@ def flop_conditioning(spec: CellSpec, process, load_pf):
     measured edge starts; and the earliest start of a constraint's edges, which move D themselves.
 
     The measured edge comes SETTLE_SPANS stage times after D's change, so that the master has
-    settled as for a delay table, and Q has FIRST_CYCLE_SPANS stage times into load_pf from the
-    first rising edge.
+    settled as for a delay table, and Q has the first cycle and OUTPUT_SPANS stage times into
+    load_pf from the first rising edge.
     """
     # the extracted flop needs more than 10 stage times from a clock edge to a settled Q, so
     # a shorter first cycle lets the clock fall before the slave has taken D
     ramp = CONDITION_SLEW_NS / 0.6
-    stage = stage_ns(spec, process, grid.loads()[0])
+    stage = own_stage_ns(spec, process)
     rise = LEAD_NS
     fall = rise + ramp + FIRST_CYCLE_SPANS * stage
     change = fall + ramp + FIRST_CYCLE_SPANS * stage
-    settled = rise + ramp + FIRST_CYCLE_SPANS * stage_ns(spec, process, load_pf)
+    settled = rise + ramp + FIRST_CYCLE_SPANS * stage + OUTPUT_SPANS * decks.stage_ns(spec, process, load_pf)
     return rise, fall, change, max(change + ramp + decks.SETTLE_SPANS * stage, settled), max(change, settled)
 
 
@@ -311,15 +315,13 @@ class _Bench:
         self.vdd = corner.vdd
         self.related_ramp = related_ns / 0.6
         self.constrained_ramp = constrained_ns / 0.6
-        self.stage = stage_ns(spec, corner.process, load_pf)
-        self.settle = decks.SETTLE_SPANS * self.stage
-        # the step follows the faster edge, but never below a share of the slower ramp: ngspice
-        # breaks its step at every source corner and shortens it where a node moves fast, and a
-        # step tied to a 1 ns edge over a 2 us ramp cost the flop's setup 2.4 times the CPU
-        # for the same bisection ends
-        self.step = max((min(self.related_ramp, self.constrained_ramp) + self.stage) / decks.STEPS_PER_SPAN,
-                        max(self.related_ramp, self.constrained_ramp) / SLOW_RAMP_STEPS)
-        self.floor = FLOOR_SHARE * self.stage
+        self.stage = decks.stage_ns(spec, corner.process, load_pf)
+        own = own_stage_ns(spec, corner.process)
+        # a master caught near its boundary resolves many stage times after the edge, later
+        # than the flop's own clock to Q, so the window follows the cell and not the load
+        self.settle = OWN_SETTLE_SPANS * own + OUTPUT_SPANS * self.stage
+        self.step = own / STEPS_PER_OWN_STAGE
+        self.floor = FLOOR_SHARE * own
         self.load_pf = load_pf
 
     def run(self):

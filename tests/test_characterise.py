@@ -117,6 +117,20 @@ def test_window_grows_with_slew_and_load():
     assert decks.timing_window(INV, "ss", 1.0, 0.05)[0] > heavy[0]
 
 
+def test_window_settles_after_the_ramp():
+    for slew in (1.0, 2000.0):
+        stop, _ = decks.timing_window(INV, "tt", slew, 0.0005)
+        assert stop == pytest.approx(decks.START_NS + slew / 0.6 + decks.SETTLE_SPANS * 20.0)
+
+
+def test_step_follows_the_output_and_not_the_ramp():
+    fast = decks.timing_window(INV, "tt", 1.0, 0.0005)[1]
+    assert fast == pytest.approx(20.0 / decks.STEPS_PER_STAGE)
+    assert decks.timing_window(INV, "tt", 2000.0, 0.0005)[1] == fast
+    assert decks.timing_window(INV, "tt", 1.0, 0.05)[1] > fast
+    assert decks.timing_window(INV, "ss", 1.0, 0.0005)[1] > fast
+
+
 def synthetic(edge_scale):
     """Arc measurements where the input's rising edge is edge_scale times slower than its falling one."""
     values = {}

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from characterise import bisect, flop, grid, run, sequential, tables
+from characterise import bisect, decks, flop, grid, run, sequential, tables
 from characterise.cells import CELLS, when
 from characterise.model import Corner
 
@@ -127,8 +127,26 @@ def test_missing_leakage_level_fails():
 def test_bisection_floor_and_reach():
     bench = sequential._Bench(LATCH, TT, 1.0, 44.72, 0.0005)
     assert bench.floor == pytest.approx(sequential.FLOOR_SHARE * 8.0 * 2.5)
-    assert bench.step == pytest.approx((1.0 / 0.6 + 20.0) / 50)
+    assert bench.step == pytest.approx(20.0 / sequential.STEPS_PER_OWN_STAGE)
     assert bisect.TOLERANCE == 0.02
+
+
+@pytest.mark.parametrize("related, constrained, load", [(2000.0, 1.0, 0.0005), (1.0, 2000.0, 0.0005), (1.0, 1.0, 0.05)])
+def test_constraint_step_and_floor_follow_the_cell(related, constrained, load):
+    fast = sequential._Bench(LATCH, TT, 1.0, 1.0, 0.0005)
+    bench = sequential._Bench(LATCH, TT, related, constrained, load)
+    assert (bench.step, bench.floor) == (fast.step, fast.floor)
+
+
+def test_constraint_window_follows_the_cell_and_its_load():
+    light = sequential._Bench(LATCH, TT, 1.0, 1.0, 0.0005)
+    heavy = sequential._Bench(LATCH, TT, 1.0, 1.0, 0.05)
+    slow = sequential._Bench(LATCH, TT, 2000.0, 2000.0, 0.0005)
+    assert light.settle == pytest.approx(sequential.OWN_SETTLE_SPANS * 20.0 + sequential.OUTPUT_SPANS * 20.0)
+    assert heavy.settle - light.settle == pytest.approx(sequential.OUTPUT_SPANS * 8.0 * (50.0 - 0.5))
+    assert slow.settle == light.settle
+    ss = sequential._Bench(LATCH, Corner("ss_025C_0v50", "ss", 0.5, 25.0), 1.0, 1.0, 0.0005)
+    assert ss.settle == pytest.approx(5 * light.settle)
 
 
 def test_leakage_after_an_edge_is_averaged():
@@ -191,7 +209,7 @@ def test_flop_output_settles_into_its_load_before_the_measured_edge():
     light = sequential.flop_conditioning(FLOP, "tt", 0.0005)
     heavy = sequential.flop_conditioning(FLOP, "tt", 0.05)
     assert heavy[:3] == light[:3]
-    assert heavy[3] - heavy[0] >= sequential.FIRST_CYCLE_SPANS * sequential.stage_ns(FLOP, "tt", 0.05)
+    assert heavy[3] - heavy[0] >= sequential.OUTPUT_SPANS * decks.stage_ns(FLOP, "tt", 0.05)
     assert heavy[4] > light[4] and heavy[3] > light[3]
 
 
