@@ -26,8 +26,8 @@ module sky130_dc_sc_lv__dfxtp_1 (CLK, D, VGND, VNB, VPB, VPWR, Q);
   assign Q = (VPWR == 1'b1 && VGND == 1'b0) ? IQ : 1'bx;
 
   specify
-    (posedge CLK => (Q +: D)) = (379.544, 313.894);
-    $setuphold(posedge CLK, D, 223.057, -90.9769);
+    (posedge CLK => (Q +: D)) = (379.504, 313.903);
+    $setuphold(posedge CLK, D, 223.057, -93.0446);
     $width(posedge CLK, 233.199);
     $width(negedge CLK, 303.466);
   endspecify

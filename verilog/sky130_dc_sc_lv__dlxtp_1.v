@@ -26,8 +26,8 @@ module sky130_dc_sc_lv__dlxtp_1 (D, GATE, VGND, VNB, VPB, VPWR, Q);
   assign Q = (VPWR == 1'b1 && VGND == 1'b0) ? IQ : 1'bx;
 
   specify
-    (D => Q) = (198.801, 229.855);
-    (posedge GATE => (Q +: D)) = (190.323, 302.767);
+    (D => Q) = (198.808, 229.843);
+    (posedge GATE => (Q +: D)) = (190.364, 302.780);
     $setuphold(negedge GATE, D, 235.713, -91.1529);
     $width(posedge GATE, 202.199);
   endspecify

@@ -13,6 +13,6 @@ module sky130_dc_sc_lv__inv_1 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = (VPWR == 1'b1 && VGND == 1'b0) ? ~A : 1'bx;
 
   specify
-    (A => Y) = (38.945, 32.356);
+    (A => Y) = (38.964, 32.385);
   endspecify
 endmodule

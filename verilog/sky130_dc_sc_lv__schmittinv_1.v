@@ -13,6 +13,6 @@ module sky130_dc_sc_lv__schmittinv_1 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = (VPWR == 1'b1 && VGND == 1'b0) ? ~A : 1'bx;
 
   specify
-    (A => Y) = (203.842, 126.875);
+    (A => Y) = (203.863, 126.903);
   endspecify
 endmodule
