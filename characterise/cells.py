@@ -136,10 +136,9 @@ CELLS = {
         arcs=[ArcSpec("CLK", "Q", "non_unate", timing_type="rising_edge")],
         footprint="sky130_dc_sc_lv__dfxtp",
         flop=FlopSpec(data="D", clock="CLK"),
-        # both loads stay: on the extracted flop, the make liberty run of the commit that adds
-        # its netlist printed 50 fF holds greater than the 0.5 fF ones at 14 of 18 points at tt
-        # and at all 18 at ss (at most +65.76 ns, hold_f_2_1 at ss), and 50 fF setups greater
-        # at 2 points at tt and 1 at ss
+        # both loads stay: on the extracted flop, make liberty on commit fab32e1 printed 50 fF
+        # holds greater than the 0.5 fF ones at 8 of 18 points at tt and 10 at ss (at most
+        # +18.05 ns, hold_f_1_2 at ss), and 50 fF setups greater at 1 point at each corner
         constraint_loads=(0, -1),
         pin_power=[
             PinPowerSpec("CLK", "(D & Q) | (!D & !Q)", [{"D": 0, "Q": 0}, {"D": 1, "Q": 1}]),

@@ -35,10 +35,10 @@ later part is marked as not run yet.
      - ``make liberty`` output in CI, with model loads, transients, CPU
        seconds and a two-core projection. The committed Liberty of inv_1,
        dlxtp_1, dfxtp_1 and schmittinv_1 at both corners was written by
-       ``make views-update`` on commit ff7f8ef. Its ``make liberty`` step
-       printed 42 model loads and 5203 transients (3891 of them in the
-       bisections of the latch and the flop) in 2579.9 CPU s, projected to
-       1290.9 s on two cores, and 2581 CPU s for the whole step. That is over
+       ``make views-update`` on commit fab32e1. Its ``make liberty`` step
+       printed 42 model loads and 5333 transients (4021 of them in the
+       bisections of the latch and the flop) in 3372.4 CPU s, projected to
+       1686.6 s on two cores, and 3376 CPU s for the whole step. That is over
        the characterisation budget of 2,500 CPU s, and the excess stands in
        the pending list.
    * - R2
@@ -490,3 +490,20 @@ rule on sky130_fd_sc_hd and sky130hs as before them. A unit test
 with both readers on every run of ``make test``. Reading VIA, PATH and ITERATE
 in place of refusing them was not built; the cell LEF of sky130_fd_sc_hd,
 sky130hs and the project hold none of them (searched on commit 1182403).
+
+.. list-table:: Faults found in the built views
+   :header-rows: 1
+   :widths: 5 40 12 23 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Transitions under a 2 us clock were twice the converged 39 ns, and a
+       hold at ss 12 ns off.
+     - wrong result
+     - Step, floor and window follow the cell's own stage time.
+     - ``test_clock_to_q_transition_with_a_slow_clock`` and
+       ``test_hold_of_d_rising_at_ss``.

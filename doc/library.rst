@@ -258,7 +258,7 @@ The chosen ratio is 1.6, so inv_1 has an nfet of 0.42 and a pfet of 0.67.
 A first inv_1 with a ratio of 2.38 (pfet 1.00, as drawn in commit 3bfbb22)
 fell 2.24 times slower than it rose at ss in its first characterisation, so the
 ratio was lowered. With 1.6 the committed Liberty (``make liberty`` on commit
-ff7f8ef) gives a fall 1.73 times slower than the rise at ss and a rise 1.29 to
+fab32e1) gives a fall 1.73 times slower than the rise at ss and a rise 1.29 to
 1.33 times slower than the fall at tt, at an input slew of 1 ns.
 
 One nfet finger is at most 0.74 wide. lvtn spans y 0.19 to 1.30 and must
@@ -555,9 +555,18 @@ whose ngspice reports an error, stops the characterisation.
        Input pins of the latch and the flop carry energy of their own (section
        Input pin energy)
    * - Transient length
-     - 25 spans of the ramp plus 8 ns/fF (tt) or 40 ns/fF (ss) times the load
-       and 2 fF, with a step of a fiftieth of a span; the output must end
-       within 1% of its rail
+     - the input's ramp, then 25 stage times. A stage time is 8 ns/fF (tt) or
+       40 ns/fF (ss) times the load and 2 fF. The output must end within 1%
+       of its rail
+   * - Time step
+     - at most a fiftieth of a stage time at the point's load, whatever the
+       input slew, because a slow input does not slow the output's own edge
+       (the flop's stays near 40 ns at tt and 0.5 fF under a 2 us clock). A
+       two-hundredth moved no delay by more than 0.7%, no transition by more
+       than 0.1% and no energy by more than 3.2%, leaving aside inv_1's
+       falling-output energies, which are near zero (every arc job at both
+       corners, run once with the characteriser of commit fab32e1 and that
+       constant changed)
    * - Verilog
      - specify delays from the typical Liberty at table point (2, 2), a slew
        of 12.6 ns and a load of 2.321 fF
@@ -568,7 +577,7 @@ first. For a cell whose setup and hold are bisected at two loads, it prints
 at how many table points the larger load gives the greater value, and the
 largest excess. It also fails when a cell breaks the rise and fall rule of
 section Devices and sizing. The committed Liberty was made by ``make liberty``
-on commit ff7f8ef, on 8 cores, as the first step of ``make views-update``,
+on commit fab32e1, on 8 cores, as the first step of ``make views-update``,
 which copies its output into lib/. That run gave the figures below, in CPU
 seconds. Figures of the same job vary by up to a third between runs on a
 loaded machine.
@@ -584,115 +593,117 @@ loaded machine.
    * - inv_1
      - pin capacitance and leakage
      - 2
-     - 10.3
-     - 11.3
+     - 9.3
+     - 8.4
    * - inv_1
      - A to Y tables
      - 98
-     - 16.4
-     - 16.5
+     - 16.0
+     - 14.1
    * - schmittinv_1
      - pin capacitance and leakage
      - 2
-     - 8.0
-     - 10.9
+     - 9.2
+     - 6.6
    * - schmittinv_1
      - A to Y tables
      - 98
-     - 37.6
-     - 35.3
+     - 34.1
+     - 27.6
    * - dlxtp_1
      - pin capacitance and leakage
      - 10
-     - 13.3
-     - 11.8
+     - 12.8
+     - 7.5
    * - dlxtp_1
      - D to Q tables
      - 98
-     - 37.8
-     - 34.7
+     - 31.8
+     - 19.1
    * - dlxtp_1
      - GATE to Q tables
      - 98
-     - 39.0
-     - 42.7
+     - 45.5
+     - 28.2
    * - dlxtp_1
      - setup, 0.5 fF
      - 197 (tt), 199 (ss)
-     - 39.3
-     - 37.4
+     - 56.3
+     - 35.1
    * - dlxtp_1
      - setup, 50 fF
-     - 237 (tt), 250 (ss)
-     - 58.8
-     - 68.5
+     - 243 (tt), 262 (ss)
+     - 100.4
+     - 93.9
    * - dlxtp_1
      - hold, 0.5 fF
      - 198 (tt), 192 (ss)
-     - 34.3
-     - 40.3
+     - 52.7
+     - 32.1
    * - dlxtp_1
      - hold, 50 fF
-     - 224 (tt), 236 (ss)
-     - 50.5
-     - 64.9
+     - 238 (tt), 254 (ss)
+     - 87.8
+     - 81.3
    * - dlxtp_1
      - pulse width
      - 62 (tt), 56 (ss)
-     - 32.0
-     - 26.8
+     - 25.5
+     - 15.9
    * - dlxtp_1
      - input pin energy
      - 56
-     - 27.8
-     - 24.8
+     - 34.0
+     - 28.5
    * - dfxtp_1
      - pin capacitance and leakage
      - 12
-     - 17.3
-     - 18.2
+     - 13.1
+     - 15.3
    * - dfxtp_1
      - CLK to Q tables
      - 98
-     - 88.1
-     - 95.8
+     - 92.5
+     - 86.7
    * - dfxtp_1
      - setup, 0.5 fF
      - 215 (tt), 220 (ss)
-     - 124.0
-     - 157.5
+     - 163.1
+     - 134.2
    * - dfxtp_1
      - setup, 50 fF
-     - 247 (tt), 256 (ss)
-     - 155.6
-     - 175.9
+     - 260 (tt), 278 (ss)
+     - 346.2
+     - 336.9
    * - dfxtp_1
      - hold, 0.5 fF
-     - 195 (tt), 196 (ss)
-     - 104.2
-     - 113.9
+     - 196 (tt), 198 (ss)
+     - 139.7
+     - 114.2
    * - dfxtp_1
      - hold, 50 fF
-     - 230 (tt), 238 (ss)
-     - 136.8
-     - 163.0
+     - 248 (tt), 262 (ss)
+     - 302.2
+     - 273.5
    * - dfxtp_1
      - pulse width
      - 127 (tt), 116 (ss)
-     - 105.2
-     - 117.3
+     - 97.0
+     - 76.4
    * - dfxtp_1
      - input pin energy
      - 84
-     - 86.5
-     - 89.4
+     - 146.3
+     - 121.8
 
-In all, 42 model loads and 5203 transients took 2579.9 CPU s, 371.2 s on 8
-workers, projected to 1290.9 s on two cores, and the step's timer printed
-2581 CPU s for the whole of ``make liberty``. This is over the
+In all, 42 model loads and 5333 transients took 3372.4 CPU s, 544.1 s on 8
+workers, projected to 1686.6 s on two cores, and the step's timer printed
+3376 CPU s for the whole of ``make liberty``. This is over the
 characterisation budget of 2,500 CPU s, and the excess stands in the pending
-list with the timer's figure. The flop's setup and hold at 50 fF take
-631 CPU s of it, and they cannot be dropped (section Flop characterisation).
+list with the timer's figure. The setup and hold of the latch and the flop
+at 50 fF take 1622 CPU s of it, 1259 of them the flop's, because their
+transients carry Q's settling into 50 fF at the step that the cell's own
+nodes need. They cannot be dropped (section Flop characterisation).
 
 The tap cell has no Liberty entry, as the kit describes its tap cells in LEF
 only (CLASS CORE WELLTAP), and its Verilog model declares its supply ports and
@@ -716,12 +727,13 @@ each one ngspice process. A constraint is found
 by a bracketed bisection in the control block. Both ends of the bracket are
 simulated first, and an end that does not fail or pass as expected is moved
 out by the bracket's width, at most three times. The bracket is then halved
-until it is within 2% of the passing end (or 1% of a stage time when the
-value is near zero), in at most 24 halvings, and the passing end is written.
-A search that finds no passing point, no failing point or no convergence
-stops the characterisation. Every bench drives the ports only, so any
-extracted netlist serves. A stage time is 8 ns/fF (tt) or 40 ns/fF (ss) times
-the load and 2 fF.
+until it is within 2% of the passing end, or within 1% of the cell's own stage
+time (0.2 ns at tt, 1 ns at ss) when the value is near zero, in at most 24
+halvings, and the passing end is written. A search that finds no passing
+point, no failing point or no convergence stops the characterisation. Every
+bench drives the ports only, so any extracted netlist serves. A stage time is
+8 ns/fF (tt) or 40 ns/fF (ss) times the load and 2 fF, and the cell's own
+stage time is the one at 0.5 fF (20 ns at tt, 100 ns at ss).
 
 .. list-table:: Latch conventions
    :header-rows: 1
@@ -772,15 +784,18 @@ the load and 2 fF.
        times, pulse width from half a stage time to the ramp and 10 stage
        times
    * - Transient step
-     - the shorter ramp and a stage time, over 50, but at least the longer
-       ramp over 200; the window ends 25 stage times after the last edge.
-       ngspice breaks its step at every source corner and shortens it where
-       a node moves fast. On the flop's setup at 0.5 fF and tt, run alone
-       with the characteriser of commit 6e33b41 and with this floor, which
-       commit 5604f55 adds, the floor gave the same bisection ends as a step
-       of the shorter ramp and a stage time over 50 at 16 of 18 points, and
-       one bisection step more (14.87 ns, 1.3%) at the other two, for 110
-       CPU s instead of 264
+     - a tenth of the cell's own stage time (2 ns at tt, 10 ns at ss),
+       whatever the ramps and the load, because D and the clock race at the
+       pace of the cell's internal nodes
+   * - Window
+     - 100 of the cell's own stage times and 5 stage times at the bench's
+       load after the last edge. A storage node caught near its boundary
+       resolves long after the cell's own clock to Q, so the window follows
+       the cell, and the load adds only the output's settling. With the step
+       and the floor halved, or the 100 stage times doubled, no setup or hold
+       of the latch or the flop at 0.5 fF moved by more than 1.8%, within the
+       bisection's 2% (each of those jobs at both corners, run once with the
+       characteriser of commit fab32e1 and those constants changed)
    * - Verilog
      - $setuphold(negedge GATE, D, setup, hold) from the typical Liberty at
        constraint point (1, 1) (44.72 ns on both pins), setup and hold each
@@ -807,10 +822,10 @@ stores D's first level before anything is measured.
    * - Item
      - Convention
    * - First clock cycle
-     - CLK rises at 1 ns and falls 10 stage times at 0.5 fF later; D may
-       move 10 stage times after that. A measured CLK edge comes at least 10
-       stage times at the bench's load after the first rise, so that Q has
-       settled into its load
+     - CLK rises at 1 ns and falls 25 stage times at 0.5 fF later, and D may
+       move 25 stage times after that. A measured CLK edge comes at least
+       that first cycle and 5 stage times at the bench's load after the
+       first rise, so that Q has settled into its load
    * - CLK to Q
      - rising_edge, non_unate. D moves to the new level while CLK is low,
        and CLK rises with the table's slew 25 stage times at 0.5 fF later.
@@ -845,10 +860,10 @@ stores D's first level before anything is measured.
 
 The flop's master does not see the load on Q, yet its setup and hold are
 still bisected at both loads, because the 50 fF value is often the greater.
-``make liberty`` on commit ff7f8ef, which made the committed Liberty, printed
-a greater 50 fF hold at 14 of the 18 points at tt (by at most 14.77 ns) and at
-all 18 at ss (by at most 65.76 ns), and a greater 50 fF setup at 2 points at
-tt (5.1 ns) and 1 at ss (4.16 ns). The committed tables hold only the greater
+``make liberty`` on commit fab32e1, which made the committed Liberty, printed
+a greater 50 fF hold at 8 of the 18 points at tt (by at most 8.0 ns) and at
+10 at ss (by at most 18.05 ns), and a greater 50 fF setup at 1 point at tt
+(5.1 ns) and 1 at ss (4.16 ns). The committed tables hold only the greater
 value, so these counts come from that run's output. Two characterisations of
 a stand-in netlist made from the schematic (``python -m characterise``, as
 ``make liberty`` runs it, before commit f440099 added the flop's
@@ -914,9 +929,9 @@ Flip-flop figures
 ~~~~~~~~~~~~~~~~~
 
 The figures of dfxtp_1 below are read from the committed Liberty, made by
-``make liberty`` on commit ff7f8ef. Its flop tables are the ones that commit
-5604f55 added. Setup and hold are at the middle constraint point (44.72 ns on
-CLK and on D), and pulse widths at a clock slew of 44.72 ns.
+``make liberty`` on commit fab32e1. Setup and hold are at the middle
+constraint point (44.72 ns on CLK and on D), and pulse widths at a clock slew
+of 44.72 ns.
 
 .. list-table:: Figures of dfxtp_1
    :header-rows: 1
@@ -925,7 +940,7 @@ CLK and on D), and pulse widths at a clock slew of 44.72 ns.
      - tt
      - ss
    * - CLK to Q rising, 1 ns slew, 2.321 fF
-     - 371.5 ns
+     - 371.4 ns
      - 1858 ns
    * - CLK to Q falling, 1 ns slew, 2.321 fF
      - 305.6 ns
@@ -934,14 +949,14 @@ CLK and on D), and pulse widths at a clock slew of 44.72 ns.
      - 128.7 and 223.1 ns
      - 226.7 and 1259 ns
    * - Hold, D rising and falling
-     - -91.0 and -161.3 ns
-     - -122.3 and -795.0 ns
+     - -93.0 and -158.7 ns
+     - -134.3 and -814.3 ns
    * - Least CLK high and low pulse
      - 233.2 and 303.5 ns
-     - 1010 and 1459 ns
+     - 994.5 and 1459 ns
    * - Pin capacitance of D and CLK
-     - 2.19 and 1.91 fF
-     - 2.13 and 1.87 fF
+     - 2.19 and 1.92 fF
+     - 2.13 and 1.88 fF
    * - Mean leakage over the eight states
      - 19.5 pW
      - 5.2 pW
@@ -1232,9 +1247,9 @@ Schmitt inverter's views, on its extracted netlist.
    * - Edge ratio, fall and rise (limit at most 0.6)
      - 0.440 and 0.361
      - 0.929 and 0.482
-   * - Pin capacitance of A
-     - 8.40 fF
-     - 8.04 fF
+   * - Pin capacitance of A, from the committed Liberty
+     - 8.36 fF
+     - 8.03 fF
 
 Over 30 mismatch samples at tt the hysteresis ranged from 122.2 to 135.8 mV
 with a sigma of 2.88 mV, and the trip points themselves moved with sigmas of
@@ -1265,10 +1280,10 @@ delays are measured from A at half the supply, which the input passes before
 it reaches either trip point (69% of the supply rising, 44% falling at tt), so
 every delay is positive and grows with the input slew by the time the input
 takes from 50% to its trip point. In the committed Liberty (``make liberty``
-at commit ff7f8ef), at 2.321 fF the fall delay is 118.7 ns at a 1 ns slew and
-1482 ns at 2 us at tt. The output transition is set by the cell's own drive
-once it trips, so it barely moves with the input slew: 81.6 to 83.3 ns (fall)
-and 125.8 to 127.5 ns (rise) from 1 ns to 563.5 ns at tt, where inv_1's delay
+at commit fab32e1), at 2.321 fF the fall delay is 118.6 ns at a 1 ns slew and
+1488 ns at 2 us at tt. The output transition is set by the cell's own drive
+once it trips, so it barely moves with the input slew: 81.6 to 82.2 ns (fall)
+and 125.8 to 127.0 ns (rise) from 1 ns to 563.5 ns at tt, where inv_1's delay
 and transition follow its input. At the fastest slew the rise is 1.67 (0.5 fF)
 to 1.54 (50 fF) times slower than the fall at tt, and the fall 1.16 (0.5 fF)
 to 1.26 (50 fF) times slower than the rise at ss.
