@@ -1251,6 +1251,9 @@ Schmitt inverter's views, on its extracted netlist.
      - 8.36 fF
      - 8.03 fF
 
+At -40 C, a corner of the next release, the hysteresis fails the 100 mV row at
+tt and at ss.
+
 Over 30 mismatch samples at tt the hysteresis ranged from 122.2 to 135.8 mV
 with a sigma of 2.88 mV, and the trip points themselves moved with sigmas of
 7.8 mV (rising) and 8.4 mV (falling), mostly together. The project's row
