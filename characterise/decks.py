@@ -1,12 +1,14 @@
 """ngspice decks of the characteriser: one deck serves one cell, corner and kind of table."""
 
-from characterise import ngspice
+from characterise import grid, ngspice
 from characterise.cells import CellSpec
 
 START_NS = 1.0
 SELF_LOAD_PF = 0.002
 SETTLE_SPANS = 25
 STEPS_PER_STAGE = 50
+OWN_SETTLE_SPANS = 100
+OUTPUT_SPANS = 5
 # leakage after an edge is averaged over the last tenth of the window, because a
 # single sample of the supply current carries the ringing of trapezoidal integration
 QUIET_SHARE = 0.1
@@ -39,14 +41,25 @@ def stage_ns(spec: CellSpec, process, load_pf):
     return spec.tau_ns_per_ff[process] * (load_pf + SELF_LOAD_PF) * 1000
 
 
-def timing_window(spec: CellSpec, process, slew_ns, load_pf):
-    """Transient length and largest step for one point: the input's ramp, then SETTLE_SPANS stage times.
+def own_stage_ns(spec: CellSpec, process):
+    """Stage time at the smallest load, which sets the pace of the cell's internal nodes."""
+    return stage_ns(spec, process, grid.loads()[0])
 
-    The step follows the stage time and not the ramp, because the output's own edge stays
-    short under a slow input; a step tied to a 2 us ramp doubled a flop's 20 to 80% edge.
+
+def settle_ns(spec: CellSpec, process, load_pf):
+    """Time after an edge for the cell's own nodes and then its output into load_pf to settle."""
+    return OWN_SETTLE_SPANS * own_stage_ns(spec, process) + OUTPUT_SPANS * stage_ns(spec, process, load_pf)
+
+
+def timing_window(spec: CellSpec, process, slew_ns, load_pf):
+    """Transient length and largest step for one point: the input's ramp, then the cell's own
+    settling and the output's.
+
+    The window follows the cell, because a storage node or the Schmitt inverter's feedback
+    node settles long after the output's edge, and the leakage after the edge is read at its
+    end. The step follows the output's own edge, which a slow input ramp does not slow down.
     """
-    stage = stage_ns(spec, process, load_pf)
-    return START_NS + slew_ns / 0.6 + SETTLE_SPANS * stage, stage / STEPS_PER_STAGE
+    return START_NS + slew_ns / 0.6 + settle_ns(spec, process, load_pf), stage_ns(spec, process, load_pf) / STEPS_PER_STAGE
 
 
 def arc_deck(spec: CellSpec, arc, corner, netlist, slews, loads):

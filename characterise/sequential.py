@@ -16,20 +16,12 @@ RAIL_SHARE = 0.1
 PUSH_OUT = 1.1
 LEAKAGE_NS = 1e6
 FIRST_CYCLE_SPANS = 25
-# in a constraint trial the cell's own stage time sets the step, the floor and the time its
-# storage nodes get to settle, and the load adds only the output's settling
-OWN_SETTLE_SPANS = 100
-OUTPUT_SPANS = 5
+# a constraint trial's step and bisection floor follow the cell's own stage time
 STEPS_PER_OWN_STAGE = 10
 WAVE_POINTS = 7
 POWER_FIGURES = ("charge", "after", "low", "high")
 
 STATE = ("tgate", "ending", "probe", "part")
-
-
-def own_stage_ns(spec: CellSpec, process):
-    """Stage time at the smallest load, which sets the pace of the cell's internal nodes."""
-    return decks.stage_ns(spec, process, grid.loads()[0])
 
 
 def _instance(spec: CellSpec):
@@ -43,7 +35,7 @@ def _output(spec: CellSpec):
 def _conditioning(spec: CellSpec, process):
     """Times in ns at which the enable falls after writing the stored value, D then changes, and both have settled."""
     ramp = CONDITION_SLEW_NS / 0.6
-    settle = decks.SETTLE_SPANS * own_stage_ns(spec, process)
+    settle = decks.SETTLE_SPANS * decks.own_stage_ns(spec, process)
     fall = LEAD_NS
     change = fall + ramp + settle
     return fall, change, change + ramp + settle
@@ -60,11 +52,11 @@ def flop_conditioning(spec: CellSpec, process, load_pf):
     # the extracted flop needs more than 10 stage times from a clock edge to a settled Q, so
     # a shorter first cycle lets the clock fall before the slave has taken D
     ramp = CONDITION_SLEW_NS / 0.6
-    stage = own_stage_ns(spec, process)
+    stage = decks.own_stage_ns(spec, process)
     rise = LEAD_NS
     fall = rise + ramp + FIRST_CYCLE_SPANS * stage
     change = fall + ramp + FIRST_CYCLE_SPANS * stage
-    settled = rise + ramp + FIRST_CYCLE_SPANS * stage + OUTPUT_SPANS * decks.stage_ns(spec, process, load_pf)
+    settled = rise + ramp + FIRST_CYCLE_SPANS * stage + decks.OUTPUT_SPANS * decks.stage_ns(spec, process, load_pf)
     return rise, fall, change, max(change + ramp + decks.SETTLE_SPANS * stage, settled), max(change, settled)
 
 
@@ -316,10 +308,9 @@ class _Bench:
         self.related_ramp = related_ns / 0.6
         self.constrained_ramp = constrained_ns / 0.6
         self.stage = decks.stage_ns(spec, corner.process, load_pf)
-        own = own_stage_ns(spec, corner.process)
-        # a master caught near its boundary resolves many stage times after the edge, later
-        # than the flop's own clock to Q, so the window follows the cell and not the load
-        self.settle = OWN_SETTLE_SPANS * own + OUTPUT_SPANS * self.stage
+        own = decks.own_stage_ns(spec, corner.process)
+        # a master caught near its boundary resolves long after the flop's own clock to Q
+        self.settle = decks.settle_ns(spec, corner.process, load_pf)
         self.step = own / STEPS_PER_OWN_STAGE
         self.floor = FLOOR_SHARE * own
         self.load_pf = load_pf

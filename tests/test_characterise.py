@@ -120,7 +120,7 @@ def test_window_grows_with_slew_and_load():
 def test_window_settles_after_the_ramp():
     for slew in (1.0, 2000.0):
         stop, _ = decks.timing_window(INV, "tt", slew, 0.0005)
-        assert stop == pytest.approx(decks.START_NS + slew / 0.6 + decks.SETTLE_SPANS * 20.0)
+        assert stop == pytest.approx(decks.START_NS + slew / 0.6 + (decks.OWN_SETTLE_SPANS + decks.OUTPUT_SPANS) * 20.0)
 
 
 def test_step_follows_the_output_and_not_the_ramp():

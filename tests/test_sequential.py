@@ -142,8 +142,8 @@ def test_constraint_window_follows_the_cell_and_its_load():
     light = sequential._Bench(LATCH, TT, 1.0, 1.0, 0.0005)
     heavy = sequential._Bench(LATCH, TT, 1.0, 1.0, 0.05)
     slow = sequential._Bench(LATCH, TT, 2000.0, 2000.0, 0.0005)
-    assert light.settle == pytest.approx(sequential.OWN_SETTLE_SPANS * 20.0 + sequential.OUTPUT_SPANS * 20.0)
-    assert heavy.settle - light.settle == pytest.approx(sequential.OUTPUT_SPANS * 8.0 * (50.0 - 0.5))
+    assert light.settle == pytest.approx(decks.OWN_SETTLE_SPANS * 20.0 + decks.OUTPUT_SPANS * 20.0)
+    assert heavy.settle - light.settle == pytest.approx(decks.OUTPUT_SPANS * 8.0 * (50.0 - 0.5))
     assert slow.settle == light.settle
     ss = sequential._Bench(LATCH, Corner("ss_025C_0v50", "ss", 0.5, 25.0), 1.0, 1.0, 0.0005)
     assert ss.settle == pytest.approx(5 * light.settle)
@@ -209,7 +209,7 @@ def test_flop_output_settles_into_its_load_before_the_measured_edge():
     light = sequential.flop_conditioning(FLOP, "tt", 0.0005)
     heavy = sequential.flop_conditioning(FLOP, "tt", 0.05)
     assert heavy[:3] == light[:3]
-    assert heavy[3] - heavy[0] >= sequential.OUTPUT_SPANS * decks.stage_ns(FLOP, "tt", 0.05)
+    assert heavy[3] - heavy[0] >= decks.OUTPUT_SPANS * decks.stage_ns(FLOP, "tt", 0.05)
     assert heavy[4] > light[4] and heavy[3] > light[3]
 
 
