@@ -35,10 +35,10 @@ later part is marked as not run yet.
      - ``make liberty`` output in CI, with model loads, transients, CPU
        seconds and a two-core projection. The committed Liberty of inv_1,
        dlxtp_1, dfxtp_1 and schmittinv_1 at both corners was written by
-       ``make views-update`` on commit fab32e1. Its ``make liberty`` step
+       ``make views-update`` on commit 19cb624. Its ``make liberty`` step
        printed 42 model loads and 5333 transients (4021 of them in the
-       bisections of the latch and the flop) in 3372.4 CPU s, projected to
-       1686.6 s on two cores, and 3376 CPU s for the whole step. That is over
+       bisections of the latch and the flop) in 3490.2 CPU s, projected to
+       1745.5 s on two cores, and 3493 CPU s for the whole step. That is over
        the characterisation budget of 2,500 CPU s, and the excess stands in
        the pending list.
    * - R2

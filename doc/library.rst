@@ -258,7 +258,7 @@ The chosen ratio is 1.6, so inv_1 has an nfet of 0.42 and a pfet of 0.67.
 A first inv_1 with a ratio of 2.38 (pfet 1.00, as drawn in commit 3bfbb22)
 fell 2.24 times slower than it rose at ss in its first characterisation, so the
 ratio was lowered. With 1.6 the committed Liberty (``make liberty`` on commit
-fab32e1) gives a fall 1.73 times slower than the rise at ss and a rise 1.29 to
+19cb624) gives a fall 1.73 times slower than the rise at ss and a rise 1.29 to
 1.33 times slower than the fall at tt, at an input slew of 1 ns.
 
 One nfet finger is at most 0.74 wide. lvtn spans y 0.19 to 1.30 and must
@@ -555,9 +555,21 @@ whose ngspice reports an error, stops the characterisation.
        Input pins of the latch and the flop carry energy of their own (section
        Input pin energy)
    * - Transient length
-     - the input's ramp, then 25 stage times. A stage time is 8 ns/fF (tt) or
-       40 ns/fF (ss) times the load and 2 fF. The output must end within 1%
-       of its rail
+     - the input's ramp, then 100 of the cell's own stage times and 5 stage
+       times at the point's load. A stage time is 8 ns/fF (tt) or 40 ns/fF
+       (ss) times the load and 2 fF, and the cell's own stage time is the one
+       at 0.5 fF (20 ns at tt, 100 ns at ss). The window follows the cell,
+       because a storage node or the Schmitt inverter's feedback node settles
+       long after the output's edge, and the leakage after the edge is read
+       at the window's end. The output must end within 1% of its rail.
+       Against transients with 400 stage times at the point's load after the
+       ramp, the energies of inv_1 and of dlxtp_1's GATE to Q at tt and of
+       dfxtp_1 at ss are within 3.4%, and the Schmitt inverter's
+       falling-output energy at tt is up to 9.2% low, because its feedback
+       node still creeps at the window's end (pending list). The committed
+       Liberty of commit 207f4ff was compared with runs of those four arc jobs
+       by the characteriser of commit fab32e1 with 400 stage times in place
+       of its 25
    * - Time step
      - at most a fiftieth of a stage time at the point's load, whatever the
        input slew, because a slow input does not slow the output's own edge
@@ -565,8 +577,9 @@ whose ngspice reports an error, stops the characterisation.
        two-hundredth moved no delay by more than 0.7%, no transition by more
        than 0.1% and no energy by more than 3.2%, leaving aside inv_1's
        falling-output energies, which are near zero (every arc job at both
-       corners, run once with the characteriser of commit fab32e1 and that
-       constant changed)
+       corners, run once with the characteriser of commit fab32e1, whose
+       window ended 25 stage times at the point's load after the ramp, and
+       that constant changed)
    * - Verilog
      - specify delays from the typical Liberty at table point (2, 2), a slew
        of 12.6 ns and a load of 2.321 fF
@@ -577,7 +590,7 @@ first. For a cell whose setup and hold are bisected at two loads, it prints
 at how many table points the larger load gives the greater value, and the
 largest excess. It also fails when a cell breaks the rise and fall rule of
 section Devices and sizing. The committed Liberty was made by ``make liberty``
-on commit fab32e1, on 8 cores, as the first step of ``make views-update``,
+on commit 19cb624, on 8 cores, as the first step of ``make views-update``,
 which copies its output into lib/. That run gave the figures below, in CPU
 seconds. Figures of the same job vary by up to a third between runs on a
 loaded machine.
@@ -593,115 +606,115 @@ loaded machine.
    * - inv_1
      - pin capacitance and leakage
      - 2
-     - 9.3
-     - 8.4
+     - 9.8
+     - 9.4
    * - inv_1
      - A to Y tables
      - 98
-     - 16.0
-     - 14.1
+     - 21.1
+     - 18.3
    * - schmittinv_1
      - pin capacitance and leakage
      - 2
-     - 9.2
-     - 6.6
+     - 9.7
+     - 8.0
    * - schmittinv_1
      - A to Y tables
      - 98
-     - 34.1
-     - 27.6
+     - 45.4
+     - 37.7
    * - dlxtp_1
      - pin capacitance and leakage
      - 10
-     - 12.8
-     - 7.5
+     - 14.3
+     - 12.6
    * - dlxtp_1
      - D to Q tables
      - 98
-     - 31.8
-     - 19.1
+     - 56.3
+     - 39.3
    * - dlxtp_1
      - GATE to Q tables
      - 98
-     - 45.5
-     - 28.2
+     - 71.2
+     - 46.1
    * - dlxtp_1
      - setup, 0.5 fF
      - 197 (tt), 199 (ss)
-     - 56.3
-     - 35.1
+     - 76.9
+     - 36.6
    * - dlxtp_1
      - setup, 50 fF
      - 243 (tt), 262 (ss)
-     - 100.4
-     - 93.9
+     - 127.1
+     - 96.7
    * - dlxtp_1
      - hold, 0.5 fF
      - 198 (tt), 192 (ss)
-     - 52.7
-     - 32.1
+     - 70.1
+     - 38.5
    * - dlxtp_1
      - hold, 50 fF
      - 238 (tt), 254 (ss)
-     - 87.8
-     - 81.3
+     - 106.3
+     - 85.4
    * - dlxtp_1
      - pulse width
      - 62 (tt), 56 (ss)
-     - 25.5
-     - 15.9
+     - 32.1
+     - 21.5
    * - dlxtp_1
      - input pin energy
      - 56
-     - 34.0
-     - 28.5
+     - 74.3
+     - 55.3
    * - dfxtp_1
      - pin capacitance and leakage
      - 12
-     - 13.1
-     - 15.3
+     - 16.7
+     - 18.0
    * - dfxtp_1
      - CLK to Q tables
      - 98
-     - 92.5
-     - 86.7
+     - 115.0
+     - 95.8
    * - dfxtp_1
      - setup, 0.5 fF
      - 215 (tt), 220 (ss)
-     - 163.1
-     - 134.2
+     - 152.1
+     - 110.2
    * - dfxtp_1
      - setup, 50 fF
      - 260 (tt), 278 (ss)
-     - 346.2
-     - 336.9
+     - 302.0
+     - 271.5
    * - dfxtp_1
      - hold, 0.5 fF
      - 196 (tt), 198 (ss)
-     - 139.7
-     - 114.2
+     - 134.0
+     - 86.1
    * - dfxtp_1
      - hold, 50 fF
      - 248 (tt), 262 (ss)
-     - 302.2
-     - 273.5
+     - 246.6
+     - 224.1
    * - dfxtp_1
      - pulse width
      - 127 (tt), 116 (ss)
-     - 97.0
-     - 76.4
+     - 87.7
+     - 63.8
    * - dfxtp_1
      - input pin energy
      - 84
-     - 146.3
-     - 121.8
+     - 186.7
+     - 160.2
 
-In all, 42 model loads and 5333 transients took 3372.4 CPU s, 544.1 s on 8
-workers, projected to 1686.6 s on two cores, and the step's timer printed
-3376 CPU s for the whole of ``make liberty``. This is over the
+In all, 42 model loads and 5333 transients took 3490.2 CPU s, 526.1 s on 8
+workers, projected to 1745.5 s on two cores, and the step's timer printed
+3493 CPU s for the whole of ``make liberty``. This is over the
 characterisation budget of 2,500 CPU s, and the excess stands in the pending
 list with the timer's figure. The setup and hold of the latch and the flop
-at 50 fF take 1622 CPU s of it, 1259 of them the flop's, because their
+at 50 fF take 1460 CPU s of it, 1044 of them the flop's, because their
 transients carry Q's settling into 50 fF at the step that the cell's own
 nodes need. They cannot be dropped (section Flop characterisation).
 
@@ -731,9 +744,7 @@ until it is within 2% of the passing end, or within 1% of the cell's own stage
 time (0.2 ns at tt, 1 ns at ss) when the value is near zero, in at most 24
 halvings, and the passing end is written. A search that finds no passing
 point, no failing point or no convergence stops the characterisation. Every
-bench drives the ports only, so any extracted netlist serves. A stage time is
-8 ns/fF (tt) or 40 ns/fF (ss) times the load and 2 fF, and the cell's own
-stage time is the one at 0.5 fF (20 ns at tt, 100 ns at ss).
+bench drives the ports only, so any extracted netlist serves.
 
 .. list-table:: Latch conventions
    :header-rows: 1
@@ -788,14 +799,16 @@ stage time is the one at 0.5 fF (20 ns at tt, 100 ns at ss).
        whatever the ramps and the load, because D and the clock race at the
        pace of the cell's internal nodes
    * - Window
-     - 100 of the cell's own stage times and 5 stage times at the bench's
-       load after the last edge. A storage node caught near its boundary
-       resolves long after the cell's own clock to Q, so the window follows
-       the cell, and the load adds only the output's settling. With the step
-       and the floor halved, or the 100 stage times doubled, no setup or hold
-       of the latch or the flop at 0.5 fF moved by more than 1.8%, within the
-       bisection's 2% (each of those jobs at both corners, run once with the
-       characteriser of commit fab32e1 and those constants changed)
+     - as for a table point, 100 of the cell's own stage times and 5 stage
+       times at the bench's load after the last edge, because a storage node
+       caught near its boundary resolves long after the cell's own clock to
+       Q. With the step and the floor halved, or the 100 stage times doubled,
+       no setup or hold of the latch or the flop at 0.5 fF moved by more than
+       1.8%, within the bisection's 2%. With 10 stage times at 50 fF in place
+       of 5, the flop's 50 fF holds did not move and two of its setups at ss
+       moved by 1.4 ns (-21.3 to -19.9 and 3.4 to 4.8 ns), where the 0.5 fF
+       values are the greater. Each of these jobs was run once with the
+       characteriser of commit fab32e1 and those constants changed
    * - Verilog
      - $setuphold(negedge GATE, D, setup, hold) from the typical Liberty at
        constraint point (1, 1) (44.72 ns on both pins), setup and hold each
@@ -860,7 +873,7 @@ stores D's first level before anything is measured.
 
 The flop's master does not see the load on Q, yet its setup and hold are
 still bisected at both loads, because the 50 fF value is often the greater.
-``make liberty`` on commit fab32e1, which made the committed Liberty, printed
+``make liberty`` on commit 19cb624, which made the committed Liberty, printed
 a greater 50 fF hold at 8 of the 18 points at tt (by at most 8.0 ns) and at
 10 at ss (by at most 18.05 ns), and a greater 50 fF setup at 1 point at tt
 (5.1 ns) and 1 at ss (4.16 ns). The committed tables hold only the greater
@@ -929,7 +942,7 @@ Flip-flop figures
 ~~~~~~~~~~~~~~~~~
 
 The figures of dfxtp_1 below are read from the committed Liberty, made by
-``make liberty`` on commit fab32e1. Setup and hold are at the middle
+``make liberty`` on commit 19cb624. Setup and hold are at the middle
 constraint point (44.72 ns on CLK and on D), and pulse widths at a clock slew
 of 44.72 ns.
 
@@ -1248,8 +1261,8 @@ Schmitt inverter's views, on its extracted netlist.
      - 0.440 and 0.361
      - 0.929 and 0.482
    * - Pin capacitance of A, from the committed Liberty
-     - 8.36 fF
-     - 8.03 fF
+     - 8.44 fF
+     - 8.09 fF
 
 At -40 C, a corner of the next release, the hysteresis fails the 100 mV row at
 tt and at ss.
@@ -1283,7 +1296,7 @@ delays are measured from A at half the supply, which the input passes before
 it reaches either trip point (69% of the supply rising, 44% falling at tt), so
 every delay is positive and grows with the input slew by the time the input
 takes from 50% to its trip point. In the committed Liberty (``make liberty``
-at commit fab32e1), at 2.321 fF the fall delay is 118.6 ns at a 1 ns slew and
+at commit 19cb624), at 2.321 fF the fall delay is 118.6 ns at a 1 ns slew and
 1488 ns at 2 us at tt. The output transition is set by the cell's own drive
 once it trips, so it barely moves with the input slew: 81.6 to 82.2 ns (fall)
 and 125.8 to 127.0 ns (rise) from 1 ns to 563.5 ns at tt, where inv_1's delay
