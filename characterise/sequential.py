@@ -309,7 +309,6 @@ class _Bench:
         self.constrained_ramp = constrained_ns / 0.6
         self.stage = decks.stage_ns(spec, corner.process, load_pf)
         own = decks.own_stage_ns(spec, corner.process)
-        # a master caught near its boundary resolves long after the flop's own clock to Q
         self.settle = decks.settle_ns(spec, corner.process, load_pf)
         self.step = own / STEPS_PER_OWN_STAGE
         self.floor = FLOOR_SHARE * own
