@@ -507,3 +507,12 @@ sky130hs and the project hold none of them (searched on commit 1182403).
      - Step, floor and window follow the cell's own stage time.
      - ``test_clock_to_q_transition_with_a_slow_clock`` and
        ``test_hold_of_d_rising_at_ss``.
+   * - C2
+     - dfxtp_1's poly licon in row A_LOW lay 0.08 inside npc, against 0.1
+       (licon.15), in the cell, in its rows and in the routed block; the
+       sign-off's drc passes it.
+     - rule break
+     - npc reaches 0.09 from the gates, the least that npc.4 allows, and so
+       0.1 below that licon.
+     - ``test_library_cells_keep_the_npc_rules``, with the cases of
+       ``layout/npc_rules.py`` in ``tests/test_npc_rules.py``.

@@ -64,7 +64,9 @@ ROW_A_LOW = 1.065
 ROW_M = 1.52
 ROW_B = 1.97
 ROW_B_LOW = 1.95
-NPC = (0.90, 2.20)
+# npc comes as near the gates as npc.4 lets it, 0.09 from the nfet and pfet diffusion,
+# so that it reaches 0.1 below the licon of row A_LOW (licon.15)
+NPC = (0.88, 2.20)
 
 # plain poly bars that pass under li1 columns, clear of a row M pad above or below them
 LOW_BAR = (0.93, 1.08)

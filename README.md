@@ -58,7 +58,9 @@ judges DRC, LVS, extraction, LEF, originality, abutment, logic, Liberty, arcs, t
 specification table, rebuilt views and the routed block. Its last line decides: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
 in signoff/pending, which CI prints. The project writes no checks of its own for what
-`signoff` judges.
+`signoff` judges, but for two rules of the kit that its drc does not find in these cells:
+npc's enclosure of poly licons (licon.15) and its spacing to gates (npc.4). The unit tests
+check both on every cell (library manual, section Row template).
 
 The routed block needs OpenROAD-flow-scripts under `$FLOW_HOME`, with its OpenROAD and
 Yosys in `$FLOW_HOME/../tools/install`, and KLayout on the path.
