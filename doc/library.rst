@@ -165,9 +165,9 @@ signoff/sky130_dc_sc_lv.toml --only drc`` on commit 8259a4b passed dfxtp_1
 with a poly licon 0.08 inside npc, and a copy of its GDS with npc 0.06 from
 the nfet gates). The kit's KLayout deck, with its front-end checks on, finds
 both, so ``layout/npc_rules.py`` checks the two rules on every cell, and the
-unit tests run it. Other shapes
-that do not run edge to edge keep half their layer's spacing from a side edge,
-so that two abutting cells meet the rule in every flip.
+unit tests run it. Other shapes that do not run edge to edge keep half their
+layer's spacing from a side edge, so that two abutting cells meet the rule in
+every flip.
 
 .. list-table:: Keep-out from a side edge
    :header-rows: 1
@@ -387,9 +387,8 @@ data gate on T7. Lines are 0.14 wide between their mcon pads. The router
 reaches D on tracks T2, T6 and T7, Q on T1, T2, T5, T6 and T7, and CLK on every
 signal track. The poly contacts lie in rows at y 1.065 to 1.085, 1.52 and 1.95
 to 1.97, inside the npc band from 0.88 to 2.20, which is as near the gates
-as npc.4 lets it lie. ``signoff run
-signoff/sky130_dc_sc_lv.toml --only pex`` on commit 7a4b2cc gives 15.15 fF of
-wiring capacitance. The extracted flop has not changed since commit 5a31d66,
+as npc.4 lets it lie. ``signoff run signoff/sky130_dc_sc_lv.toml --only pex``
+on commit 7a4b2cc gives 15.15 fF of wiring capacitance. The extracted flop has not changed since commit 5a31d66,
 which adds it.
 
 .. list-table:: Pins of dfxtp_1
