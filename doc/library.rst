@@ -388,8 +388,8 @@ reaches D on tracks T2, T6 and T7, Q on T1, T2, T5, T6 and T7, and CLK on every
 signal track. The poly contacts lie in rows at y 1.065 to 1.085, 1.52 and 1.95
 to 1.97, inside the npc band from 0.88 to 2.20, which is as near the gates
 as npc.4 lets it lie. ``signoff run signoff/sky130_dc_sc_lv.toml --only pex``
-on commit 7a4b2cc gives 15.15 fF of wiring capacitance. The extracted flop has not changed since commit 5a31d66,
-which adds it.
+on commit 7a4b2cc gives 15.15 fF of wiring capacitance. The extracted flop has
+not changed since commit 5a31d66, which adds it.
 
 .. list-table:: Pins of dfxtp_1
    :header-rows: 1

@@ -1,6 +1,6 @@
 import pytest
 
-from layout import build, npc_rules
+from layout import build, lef, npc_rules
 from cases import npc_case
 
 LIMIT = npc_rules.POLY_LICON_ENCLOSURE
@@ -86,27 +86,27 @@ def test_npc_over_the_gate_fails(tmp_path):
 
 def test_gate_spacing_is_euclidean_at_a_corner(tmp_path):
     # corner to corner 0.092 passes and 0.085 fails, though neither is nearer than 0.09 along an axis;
-    # the kit's KLayout deck, run on both, gives the same verdicts
+    # the kit's KLayout deck, run on both cases, gave the same verdicts
     assert faults(tmp_path, licons=[], npc=(GX1 + 0.065, GY1 + 0.065, 4.0, 2.0)) == []
     (line,) = faults(tmp_path, licons=[], npc=(GX1 + 0.060, GY1 + 0.060, 4.0, 2.0))
     assert line.startswith("npc.4:")
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(npc_rules.RuleError):
+    with pytest.raises(lef.LefError):
         npc_rules.faults(tmp_path / "none.gds", npc_case.CELL)
 
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"this is not a GDS stream\n")
-    with pytest.raises(npc_rules.RuleError):
+    with pytest.raises(lef.LefError):
         npc_rules.faults(path, npc_case.CELL)
 
 
 def test_missing_cell_fails(tmp_path):
     path = npc_case.write(tmp_path / "case.gds")
-    with pytest.raises(npc_rules.RuleError, match="no cell"):
+    with pytest.raises(lef.LefError, match="no cell"):
         npc_rules.faults(path, "nokit_cell")
 
 
